@@ -1,0 +1,43 @@
+# Kit record of sky130A for fathom-tile. Data only: ft::kit reads this file in a safe
+# interpreter, so any command but set, dict and list is an error. Lengths in um.
+
+set tech sky130A
+# Magic's internal grid after `scalegrid 1 2`: the leaves are written with magscale 1 2.
+set scalegrid {1 2}
+set grid 0.005
+
+# The user's device names: Magic device, SPICE model, leaf stem, body tap.
+set devices {
+    nfet_g5v0d10v5 {magic mvnfet model sky130_fd_pr__nfet_g5v0d10v5 stem nfet_g5v0d10v5 tap psub}
+}
+
+# Geometry of each MOS leaf family (<stem>_w<W>_l<L>), in the leaves' own coordinates.
+# The finger and dummy leaves are one gate with the contact column on their left; the end leaf
+# is the contact column that closes a row. Rows are channel, devices, channel:
+# the source/drain stubs (metal1) run down through the strap channel below the diffusion,
+# the gate stubs up through the channel above it; the tiler lays metal2 straps across them.
+set mos {
+    nfet_g5v0d10v5_w6_l1 {
+        pitch 1.6 end 0.6 ybox {-2.7 8.4}
+        sd_x 0.3 g_x 1.1
+        sd_straps {-0.65 -1.45 -2.25} g_straps {7.15 7.95}
+        strap_w 0.5
+    }
+}
+
+# Metal and vias that the tiler lays (Magic type names) and their sizes.
+set route {
+    strap metal2 spine metal1 via via1 via_size 0.26 tie locali
+    spine_w 0.3 spine_space 0.3 spine_gap 0.3 edge 0.2
+}
+
+# Taps: the leaves of each ring and strip, the ring width and edge pitch, and the clearance
+# from the enclosed primitive's abutment box to the ring's inner edge.
+set taps {
+    psub {
+        corner ring_psub_corner edge_h ring_psub_edge_h edge_v ring_psub_edge_v
+        strip tap_psub_strip
+        width 0.6 pitch 0.5 clearance 0.5 strip_gap 0.3
+        metal metal1 tie_w 0.6
+    }
+}
