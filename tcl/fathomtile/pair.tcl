@@ -1,0 +1,277 @@
+# ft::pair: two matched devices A and B tiled from the kit's finger, dummy and end leaves.
+
+# Drawing helpers: every coordinate is in Magic internal units of the edit cell.
+proc ft::Paint {layer x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# A terminal: a patch of LAYER with a port label on it, numbered in the order of the ports.
+# Returns its record {name index layer x0 y0 x1 y1}, lengths in um, for the property ft_ports.
+proc ft::Port {name index layer x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+    paint $layer
+    label $name c $layer
+    port make $index
+    return [list $name $index $layer {*}[lmap v [list $x0 $y0 $x1 $y1] {Um $v}]]
+}
+
+proc ft::Place {leaf x y {orient ""}} {
+    if {$orient eq ""} {
+        getcell $leaf child 0 0 parent $x $y
+    } else {
+        getcell $leaf child 0 0 parent $x $y $orient
+    }
+}
+
+# Options of a primitive command: ARGS against the dict SPEC of option -> default ("" = required).
+proc ft::Options {command spec args} {
+    if {[llength $args] % 2} {
+        error "$command: option [lindex $args end] has no value"
+    }
+    set opts {}
+    foreach {k v} $args {
+        if {![dict exists $spec $k]} {
+            error "$command: unknown option '$k'; allowed: [join [dict keys $spec] {, }]"
+        }
+        dict set opts $k $v
+    }
+    dict for {k v} $spec {
+        if {![dict exists $opts $k]} {
+            if {$v eq ""} {
+                error "$command: option $k is missing; required: [join [dict keys $spec] {, }]"
+            }
+            dict set opts $k $v
+        }
+    }
+    return $opts
+}
+
+proc ft::CheckNewName {command name} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+        error "$command: '$name' is not a cell name (a letter or '_', then letters, digits, '_')"
+    }
+    if {[cellname list exists $name] ne "0"} {
+        error "$command: a cell named $name already exists; choose another name"
+    }
+}
+
+# Builds BODY in a scratch cell that becomes NAME at the end; on any error the scratch cell is
+# deleted, the edit cell found is restored, and the error goes on to the caller.
+proc ft::Build {command name body} {
+    set prev [cellname list self]
+    set scratch ft_scratch_$name
+    if {[cellname list exists $scratch] ne "0"} {
+        error "$command: scratch cell $scratch is in memory from a failed run; delete it first"
+    }
+    cellname create $scratch
+    load $scratch
+    if {[catch {uplevel 1 $body} msg opts]} {
+        load $prev
+        catch {cellname delete $scratch -noprompt}
+        return -options $opts "$command: $msg"
+    }
+    select clear
+    cellname rename $scratch $name
+    load $prev
+    if {[cellname list exists $name] eq "0"} {
+        catch {cellname delete $scratch -noprompt}
+        error "$command: Magic did not rename $scratch to $name"
+    }
+    return $name
+}
+
+# ft::pair NAME -dev D -w W -l L -fingers N -pattern P ?-dummies K?
+proc ft::pair {name args} {
+    set kit [Kit ft::pair]
+    set o [Options ft::pair {-dev "" -w "" -l "" -fingers "" -pattern "" -dummies 1} {*}$args]
+    CheckNewName ft::pair $name
+    set dev [dict get $o -dev]
+    if {![dict exists $kit devices $dev]} {
+        error "ft::pair: unknown device '$dev' in kit [dict get $kit name];\
+               known: [join [dict keys [dict get $kit devices]] {, }]"
+    }
+    set k [dict get $o -dummies]
+    if {![string is integer -strict $k] || $k < 0 || $k > 8} {
+        error "ft::pair: -dummies must be a whole number from 0 to 8, not '$k'"
+    }
+    if {[catch {
+        set family [dict get $kit devices $dev stem]_w[SizeName [dict get $o -w]]_l[SizeName [dict get $o -l]]
+    } msg]} {
+        error "ft::pair: -w and -l: $msg"
+    }
+    if {[catch {ft::tile::rows [dict get $o -pattern] {A B} [dict get $o -fingers]} rows]} {
+        error "ft::pair: $rows"
+    }
+    foreach part {finger dummy end} {
+        LeafFile ft::pair ${family}_$part
+    }
+    if {![dict exists $kit mos $family]} {
+        error "ft::pair: kit [dict get $kit name] has leaves $family but no geometry for them in\
+               [dict get $kit file] (mos $family)"
+    }
+    set tap [dict get $kit devices $dev tap]
+    LeafFile ft::pair [dict get $kit taps $tap strip]
+
+    Build ft::pair $name {
+        DrawPair $kit $family $tap $rows $k
+        property ft_kind pair
+        property ft_pattern [dict get $o -pattern]
+        property ft_dummies $k
+        property ft_fingers [dict get $o -fingers]
+        property ft_split 0
+        property ft_dev $dev
+        property ft_w [dict get $o -w]
+        property ft_l [dict get $o -l]
+    }
+}
+
+# Draws the pair into the edit cell: rows from the bottom up, the first pattern row on top.
+# Rows alternate in orientation, so that two rows face each other across a shared tap strip
+# with their source/drain channels, and their gate channels face outwards.
+proc ft::DrawPair {kit family tap rows k} {
+    set g [dict get $kit mos $family]
+    set r [dict get $kit route]
+    set t [dict get $kit taps $tap]
+    set p [U [dict get $g pitch]]
+    set e [U [dict get $g end]]
+    lassign [lmap v [dict get $g ybox] {U $v}] yb0 yb1
+    set H [expr {$yb1 - $yb0}]
+    set sdx [U [dict get $g sd_x]]
+    set gx [U [dict get $g g_x]]
+    set sw2 [expr {[U [dict get $g strap_w]] / 2}]
+    set v2 [expr {[U [dict get $r via_size]] / 2}]
+    set spw [U [dict get $r spine_w]]
+    set sps [U [dict get $r spine_space]]
+    set spg [U [dict get $r spine_gap]]
+    set edge [U [dict get $r edge]]
+    set th [U [dict get $t width]]
+    set tq [U [dict get $t pitch]]
+    set tgap [U [dict get $t strip_gap]]
+    set m2 [dict get $r strap]
+    set m1 [dict get $r spine]
+    set via [dict get $r via]
+
+    set nrows [llength $rows]
+    set ngates [string length [ft::tile::gates [lindex $rows 0] $k]]
+    set rowW [expr {$ngates * $p + $e}]
+    # Three spines a side: source, drain, gate (inner to outer).
+    set X0 [expr {$edge + 3 * $spw + 2 * $sps + $spg}]
+    set X1 [expr {$X0 + $rowW}]
+    set W [expr {$X1 + $spg + 3 * $spw + 2 * $sps + $edge}]
+    set spines {}
+    foreach net {s da ga} i {0 1 2} {
+        set x [expr {$X0 - $spg - $spw - $i * ($spw + $sps)}]
+        dict set spines $net [list $x [expr {$x + $spw}]]
+    }
+    foreach net {s db gb} i {0 1 2} {
+        set x [expr {$X1 + $spg + $i * ($spw + $sps)}]
+        dict set spines $net [list $x [expr {$x + $spw}]]
+    }
+
+    # Vertical stack from the bottom. Pattern row j (0 = top) is upright when j is even.
+    set y 0
+    set strips {}
+    set straps {}
+    for {set j [expr {$nrows - 1}]} {$j >= 0} {incr j -1} {
+        set up [expr {$j % 2 == 0}]
+        # An upright row has its source/drain channel below: it needs a strip there, shared
+        # with the row below if that one is flipped (its channel faces up).
+        if {$up} {
+            lappend strips [expr {$y + $tgap}]
+            incr y [expr {$th + 2 * $tgap}]
+        }
+        set base $y
+        # Leaf-local y -> cell y.
+        if {$up} {
+            set oy [expr {$base - $yb0}]
+            set ymap [list apply {{oy v} {expr {$oy + $v}}} $oy]
+        } else {
+            set oy [expr {$base + $yb1}]
+            set ymap [list apply {{oy v} {expr {$oy - $v}}} $oy]
+        }
+        set sdnets [expr {$up ? {da s db} : {db s da}}]
+        set gnets [expr {$up ? {ga gb} : {gb ga}}]
+        set sdy {}
+        foreach net $sdnets c [dict get $g sd_straps] {
+            dict set sdy $net [{*}$ymap [U $c]]
+        }
+        set gy {}
+        foreach net $gnets c [dict get $g g_straps] {
+            dict set gy $net [{*}$ymap [U $c]]
+        }
+        dict for {net yc} [dict merge $sdy $gy] {
+            dict lappend straps $net $yc
+            Paint $m2 0 [expr {$yc - $sw2}] $W [expr {$yc + $sw2}]
+        }
+        set orient [expr {$up ? "" : "v"}]
+        set gates [ft::tile::gates [lindex $rows $j] $k]
+        set cols [ft::tile::columns [lindex $rows $j] $k]
+        set x $X0
+        foreach gl [split $gates {}] {
+            Place ${family}_[expr {$gl eq "D" ? "dummy" : "finger"}] $x $oy $orient
+            if {$gl ne "D"} {
+                set xc [expr {$x + $gx}]
+                set yc [dict get $gy g[string tolower $gl]]
+                Paint $via [expr {$xc - $v2}] [expr {$yc - $v2}] [expr {$xc + $v2}] [expr {$yc + $v2}]
+            }
+            incr x $p
+        }
+        Place ${family}_end $x $oy $orient
+        set x $X0
+        foreach c $cols {
+            set net [expr {$c eq "S" ? "s" : "d[string tolower $c]"}]
+            set xc [expr {$x + $sdx}]
+            set yc [dict get $sdy $net]
+            Paint $via [expr {$xc - $v2}] [expr {$yc - $v2}] [expr {$xc + $v2}] [expr {$yc + $v2}]
+            incr x $p
+        }
+        incr y $H
+        # A flipped row at the bottom of an upright one shares its strip; a flipped row on top
+        # (its channel faces up) takes the strip above it when it is the last row.
+        if {!$up && $j == 0} {
+            lappend strips [expr {$y + $tgap}]
+            incr y [expr {$th + 2 * $tgap}]
+        }
+    }
+    set Htot $y
+
+    # Spines join each net's straps of every row; a via where a spine meets its own strap.
+    dict for {net xs} $spines {
+        lassign $xs sx0 sx1
+        set ys [lsort -integer [dict get $straps $net]]
+        Paint $m1 $sx0 [expr {[lindex $ys 0] - $sw2}] $sx1 [expr {[lindex $ys end] + $sw2}]
+        set xc [expr {($sx0 + $sx1) / 2}]
+        foreach yc $ys {
+            Paint $via [expr {$xc - $v2}] [expr {$yc - $v2}] [expr {$xc + $v2}] [expr {$yc + $v2}]
+        }
+    }
+
+    # Tap strips between the inner spines, tied by local interconnect out to the cell's edges
+    # (under the spines), where a guard ring meets them.
+    set n [expr {($rowW) / $tq}]
+    set xs0 [expr {$X0 + ($rowW - $n * $tq) / 2}]
+    set xs1 [expr {$xs0 + $n * $tq}]
+    set tie [dict get $r tie]
+    foreach ys $strips {
+        for {set i 0} {$i < $n} {incr i} {
+            Place [dict get $t strip] [expr {$xs0 + $i * $tq}] $ys
+        }
+        Paint $tie 0 $ys $xs0 [expr {$ys + $th}]
+        Paint $tie $xs1 $ys $W [expr {$ys + $th}]
+    }
+
+    # Terminals on metal at the cell's left edge (b on the first strip), in the order
+    # da db ga gb s b.
+    set i 0
+    set ports {}
+    foreach net {da db ga gb s} {
+        set yc [lindex [lsort -integer [dict get $straps $net]] end]
+        lappend ports [Port $net [incr i] $m2 0 [expr {$yc - $sw2}] [U 0.5] [expr {$yc + $sw2}]]
+    }
+    set ys [lindex $strips 0]
+    lappend ports [Port b [incr i] [dict get $t metal] $xs0 $ys [expr {$xs0 + $tq}] [expr {$ys + $th}]]
+    property FIXED_BBOX "0 0 $W $Htot"
+    property ft_ports $ports
+    property ft_ties [join [lmap ys $strips {list [Um $ys] [Um [expr {$ys + $th}]]}]]
+}

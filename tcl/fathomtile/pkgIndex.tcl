@@ -1,0 +1,11 @@
+# fathomtile: tiles hand-drawn leaf cells into matched primitives inside Magic 8.3.
+# Found through TCLLIBPATH (the Makefile sets it to tcl/); the kits are in ../../kits.
+package ifneeded fathomtile 0.1 [list apply {{dir} {
+    if {[info commands ::magic::tech] eq "" && [info commands tech] eq ""} {
+        error "fathomtile runs inside Magic (magic -dnull -noconsole); tclsh has no layout database"
+    }
+    foreach f {kit tile pair ring} {
+        uplevel #0 [list source [file join $dir $f.tcl]]
+    }
+    package provide fathomtile 0.1
+}} $dir]
