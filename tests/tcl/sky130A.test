@@ -1,0 +1,274 @@
+# kit: sky130A
+# Tests of ft::kit, the tile routines, ft::pair and ft::guardring on sky130A, in one fresh magic.
+package require fathomtile
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+
+# The cells in memory, sorted, to see that a failed command leaves none behind.
+proc cells {} { lsort [cellname list allcells] }
+
+# Instances of CELL as {child x y} from the .mag text that Magic writes for it.
+proc uses {cell} {
+    set d [file join [tcltest::temporaryDirectory] uses]
+    file mkdir $d
+    set prev [cellname list self]
+    set here [pwd]
+    load $cell
+    cd $d
+    save
+    cd $here
+    load $prev
+    set h [open [file join $d $cell.mag]]
+    set text [read $h]
+    close $h
+    set out {}
+    foreach {- child x y} [regexp -all -inline -line {^use (\S+) .*\n(?:timestamp .*\n)?transform -?\d+ 0 (-?\d+) 0 -?\d+ (-?\d+)} $text] {
+        lappend out [list $child $x $y]
+    }
+    return $out
+}
+
+# Counts of ITEMS grouped by the value at INDEX.
+proc countby {items index} {
+    set c {}
+    foreach i $items { dict incr c [lindex $i $index] }
+    return $c
+}
+
+# --- ft::kit ---------------------------------------------------------------------------------
+
+test sky130A.kit.nokit {ft::kit nokit fails and names the files it tried} -body {
+    list [catch {ft::kit nokit} msg] \
+        [string match "*kits/nokit/kit.tcl*" $msg] [string match "*nokit/libs.tech/magic/nokit.tech*" $msg]
+} -result {1 1 1}
+
+test sky130A.kit.badname {a kit name with a path in it fails} -body {
+    list [catch {ft::kit ../sky130A} msg] [string match "*not a kit name*" $msg]
+} -result {1 1}
+
+test sky130A.kit.nokit_before {ft::pair before any kit fails and asks for ft::kit} -body {
+    list [catch {ft::pair early -dev nfet_g5v0d10v5 -w 6 -l 1 -fingers 8 -pattern ABBA/BAAB} msg] \
+        [string match "*run ft::kit*" $msg] [cellname list exists early]
+} -result {1 1 0}
+
+test sky130A.kit.load {ft::kit sky130A loads the tech and the record} -body {
+    list [ft::kit sky130A] [tech name] [dict get [ft::Kit test] name]
+} -result {sky130A sky130A sky130A}
+
+test sky130A.kit.again {the same kit again is a no-op that keeps the cells in memory} -setup {
+    cellname create keepme
+} -body {
+    list [ft::kit sky130A] [tech name] [cellname list exists keepme]
+} -result {sky130A sky130A keepme}
+
+test sky130A.kit.switch {another kit with a cell in memory fails, names the loaded kit, keeps the tech} -body {
+    list [catch {ft::kit ihp-sg13g2} msg] [string match "*kit sky130A is loaded*keepme*new magic process*" $msg] \
+        [tech name] [dict get [ft::Kit test] name]
+} -result {1 1 sky130A sky130A}
+
+# --- the tile routines (pure Tcl) --------------------------------------------------------------
+
+test sky130A.tile.rows {ABBA/BAAB with 8 fingers a device: one tile, the rows as written} -body {
+    ft::tile::rows ABBA/BAAB {A B} 8
+} -result {ABBA BAAB}
+
+test sky130A.tile.rows16 {16 fingers a device: the tile twice along each row} -body {
+    ft::tile::rows ABBA/BAAB {A B} 16
+} -result {ABBAABBA BAABBAAB}
+
+test sky130A.tile.gates {gate order of both rows with 2 dummies at each end, written out by hand} -body {
+    lmap r {ABBA BAAB} {ft::tile::gates $r 2}
+} -result {DDAABBBBAADD DDBBAAAABBDD}
+
+test sky130A.tile.columns {contact columns of row ABBA: source between units, a drain inside each} -body {
+    ft::tile::columns ABBA 2
+} -result {S S S A S B S B S A S S S}
+
+test sky130A.tile.centroid {ABBA/BAAB puts both centroids on the same point; AABB on one row does not} -body {
+    list [ft::tile::centroid {ABBA BAAB} A 2] [ft::tile::centroid {ABBA BAAB} B 2] \
+         [ft::tile::centroid {AABB} A 2] [ft::tile::centroid {AABB} B 2]
+} -result {{5.5 0.5} {5.5 0.5} {3.5 0.0} {7.5 0.0}}
+
+# --- ft::pair: bad input fails and leaves no cell behind -----------------------------------------
+
+foreach {name args pattern} {
+    letter    {-dev nfet_g5v0d10v5 -w 6 -l 1 -fingers 8 -pattern ABCA/BAAB -dummies 2} {*letter other than A, B*}
+    unfilled  {-dev nfet_g5v0d10v5 -w 6 -l 1 -fingers 12 -pattern ABBA/BAAB -dummies 2} {*12 fingers is not a whole number of tiles*}
+    unequal   {-dev nfet_g5v0d10v5 -w 6 -l 1 -fingers 8 -pattern AAB -dummies 2} {*every device needs as many*}
+    device    {-dev nfet_nokit -w 6 -l 1 -fingers 8 -pattern ABBA/BAAB -dummies 2} {*unknown device 'nfet_nokit'*known: nfet_g5v0d10v5*}
+    noleaf    {-dev nfet_g5v0d10v5 -w 5 -l 1 -fingers 8 -pattern ABBA/BAAB -dummies 2} {*draw */kits/sky130A/leaf/nfet_g5v0d10v5_w5_l1_finger.mag*}
+    option    {-dev nfet_g5v0d10v5 -w 6 -l 1 -fingers 8 -pattern ABBA/BAAB -dumies 2} {*unknown option '-dumies'*}
+    missing   {-dev nfet_g5v0d10v5 -w 6 -l 1 -pattern ABBA/BAAB} {*option -fingers is missing*}
+    novalue   {-dev nfet_g5v0d10v5 -w 6 -l 1 -fingers 8 -pattern} {*option -pattern has no value*}
+    dummies   {-dev nfet_g5v0d10v5 -w 6 -l 1 -fingers 8 -pattern ABBA/BAAB -dummies -1} {*-dummies must be*}
+    width     {-dev nfet_g5v0d10v5 -w six -l 1 -fingers 8 -pattern ABBA/BAAB} {*not a positive size*}
+} {
+    test sky130A.pair.bad.$name "ft::pair with bad input ($name) fails and leaves no cell" -body {
+        set before [cells]
+        set rc [catch {ft::pair bad_$name {*}$args} msg]
+        list $rc [string match $pattern $msg] [expr {[cells] eq $before}]
+    } -result {1 1 1}
+}
+
+# --- ft::pair and ft::guardring: the gallery's input pair ------------------------------------------
+
+test sky130A.pair.build {the user's line builds inp with its properties} -body {
+    ft::pair inp -dev nfet_g5v0d10v5 -w 6 -l 1 -fingers 8 -pattern ABBA/BAAB -dummies 2
+    load inp
+    set p [lmap k {ft_kind ft_pattern ft_dummies ft_fingers ft_split} {property $k}]
+    load keepme
+    set p
+} -result {pair ABBA/BAAB 2 8 0}
+
+test sky130A.pair.editcell {ft::pair gives back the edit cell it found} -body {
+    cellname list self
+} -result keepme
+
+test sky130A.pair.leaves {inp is 16 fingers, 8 dummies (2 a row end), 2 end leaves} -body {
+    set c [countby [uses inp] 0]
+    lmap k {nfet_g5v0d10v5_w6_l1_finger nfet_g5v0d10v5_w6_l1_dummy nfet_g5v0d10v5_w6_l1_end} {dict get $c $k}
+} -result {16 8 2}
+
+test sky130A.pair.rowends {each row end has its 2 dummies: 4 dummy instances left of the fingers, 4 right} -body {
+    set u [uses inp]
+    set xs [lmap i $u {if {[lindex $i 0] eq "nfet_g5v0d10v5_w6_l1_finger"} {lindex $i 1} else continue}]
+    set xmin [tcl::mathfunc::min {*}$xs]
+    set xmax [tcl::mathfunc::max {*}$xs]
+    set left 0; set right 0
+    foreach i $u {
+        if {[lindex $i 0] ne "nfet_g5v0d10v5_w6_l1_dummy"} continue
+        if {[lindex $i 1] < $xmin} { incr left } elseif {[lindex $i 1] > $xmax} { incr right }
+    }
+    list $left $right
+} -result {4 4}
+
+test sky130A.pair.ports {the terminals are ports on metal in the order da db ga gb s b} -body {
+    load inp
+    set out {}
+    for {set i 1} {$i <= 6} {incr i} { lappend out [port $i name] }
+    load keepme
+    set out
+} -result {da db ga gb s b}
+
+test sky130A.pair.again {a name already used fails and leaves the first cell as it was} -body {
+    set before [countby [uses inp] 0]
+    set rc [catch {ft::pair inp -dev nfet_g5v0d10v5 -w 6 -l 1 -fingers 16 -pattern ABBA/BAAB -dummies 2} msg]
+    list $rc [string match "*inp already exists*" $msg] [expr {[countby [uses inp] 0] eq $before}]
+} -result {1 1 1}
+
+test sky130A.ring.bad {a ring around no cell, or with an unknown tap, fails and leaves no cell} -body {
+    set before [cells]
+    list [catch {ft::guardring nothere -tap psub} m1] [string match "*no cell named nothere*" $m1] \
+         [catch {ft::guardring inp -tap nokit} m2] [string match "*unknown tap 'nokit'*" $m2] \
+         [catch {ft::guardring inp} m3] [string match "*option -tap is missing*" $m3] \
+         [expr {[cells] eq $before}]
+} -result {1 1 1 1 1 1 1}
+
+test sky130A.ring.count {the gallery ring has the edge leaves worked out by hand} -body {
+    # By hand: inp's abutment box is 23.8 x 23.4 um (3 spines a side, 12 gates of 1.6 um and an
+    # end of 0.6 um a row; two rows of 11.1 um and a 1.2 um strip band). With 0.5 um clearance
+    # on each side the ring encloses 24.8 x 24.4 um, which edge leaves of 0.5 um close with
+    # ceil(49.6) = 50 a horizontal side and ceil(48.8) = 49 a vertical side; 4 corners.
+    ft::guardring inp -tap psub
+    set u [uses inp_ring]
+    set h [lmap i $u {if {[lindex $i 0] eq "ring_psub_edge_h"} {set i} else continue}]
+    set v [lmap i $u {if {[lindex $i 0] eq "ring_psub_edge_v"} {set i} else continue}]
+    list [lsort -integer [dict values [countby $h 2]]] [lsort -integer [dict values [countby $v 1]]] \
+         [dict get [countby $u 0] ring_psub_corner]
+} -result {{50 50} {49 49} 4}
+
+test sky130A.ring.twice {a second ring around the same cell fails} -body {
+    list [catch {ft::guardring inp -tap psub} msg] [string match "*has a ring already*" $msg]
+} -result {1 1}
+
+test sky130A.ring.props {the ringed cell keeps its properties and records the ring} -body {
+    load inp
+    set p [lmap k {ft_kind ft_pattern ft_dummies ft_fingers ft_ring ft_ring_count} {property $k}]
+    load keepme
+    set p
+} -result {pair ABBA/BAAB 2 8 psub {50 49}}
+
+# Magic's full rule deck on pairs of other shapes than the gallery's (one row, three and four
+# rows, no dummies, the tile twice), each in its ring: the tiler's own output, judged by Magic.
+proc drcfull {cell} {
+    set prev [cellname list self]
+    load $cell
+    drc on
+    drc style drc(full)
+    box values {*}[property FIXED_BBOX]
+    drc check
+    drc catchup
+    set why [drc listall why]
+    load $prev
+    set out {}
+    foreach {w boxes} $why { lappend out "$w ([llength $boxes])" }
+    return $out
+}
+
+foreach {name pattern fingers dummies} {
+    row1  ABBA                 4 1
+    row3  AB/BA/AB             6 1
+    row4  ABBA/BAAB/ABBA/BAAB 16 1
+    bare  ABBA/BAAB            8 0
+    twice ABBA/BAAB           16 2
+} {
+    test sky130A.pair.drc.$name "pair $pattern, $fingers fingers, $dummies dummies, in its ring: Magic full DRC clean" -body {
+        ft::pair v_$name -dev nfet_g5v0d10v5 -w 6 -l 1 -fingers $fingers -pattern $pattern -dummies $dummies
+        ft::guardring v_$name -tap psub
+        drcfull v_$name
+    } -result {}
+}
+
+test sky130A.pair.drc.planted {the same DRC run finds a metal1 sliver painted into a built pair} -body {
+    load v_row1
+    box values 2000 2000 2010 2010
+    paint metal1
+    load keepme
+    expr {[llength [drcfull v_row1]] > 0}
+} -result 1
+
+# --- the leaves ---------------------------------------------------------------------------------
+
+test sky130A.leaf.original {no leaf names a kit cell, a PCell or a generator, and none has subcells} -body {
+    set bad {}
+    foreach f [glob [file join $root kits sky130A leaf *.mag]] {
+        set h [open $f]; set text [read $h]; close $h
+        if {[regexp -line {^use |GDS_FILE|GDS_START|parameters|gencell|sky130_fd_pr__|sky130_fd_sc_} $text]} {
+            lappend bad [file tail $f]
+        }
+    }
+    set bad
+} -result {}
+
+test sky130A.leaf.geometry {the kit record's pitch, end and row box agree with the leaves' FIXED_BBOX} -body {
+    set g [dict get [ft::Kit test] mos nfet_g5v0d10v5_w6_l1]
+    lassign [ft::LeafBox test nfet_g5v0d10v5_w6_l1_finger] fx0 fy0 fx1 fy1
+    lassign [ft::LeafBox test nfet_g5v0d10v5_w6_l1_dummy] dx0 dy0 dx1 dy1
+    lassign [ft::LeafBox test nfet_g5v0d10v5_w6_l1_end] ex0 ey0 ex1 ey1
+    list [expr {$fx1 - $fx0 == [ft::U [dict get $g pitch]]}] [expr {$dx1 - $dx0 == [ft::U [dict get $g pitch]]}] \
+         [expr {$ex1 - $ex0 == [ft::U [dict get $g end]]}] \
+         [expr {[list $fy0 $fy1] eq [lmap v [dict get $g ybox] {ft::U $v}] && [list $fy0 $fy1] eq [list $dy0 $dy1] && [list $ey0 $ey1] eq [list $fy0 $fy1]}]
+} -result {1 1 1 1}
+
+test sky130A.leaf.labels {every leaf labels its terminal on metal} -body {
+    set out {}
+    foreach f [lsort [glob [file join $root kits sky130A leaf *.mag]]] {
+        set h [open $f]; set text [read $h]; close $h
+        lappend out [regexp -line {^rlabel metal1 } $text]
+    }
+    lsort -unique $out
+} -result 1
+
+# --- batch runs (design review O2) ----------------------------------------------------------------
+
+test sky130A.batch.error {a script that raises a Tcl error, run as the Makefile runs magic, exits 1} -body {
+    set f [file join $root tests cases batch_error.tcl]
+    list [catch {exec magic -dnull -noconsole $f </dev/null >/dev/null 2>@1} msg opts] \
+         [lindex [dict get $opts -errorcode] 0] [lindex [dict get $opts -errorcode] 2]
+} -result {1 CHILDSTATUS 1}
+
+test sky130A.batch.ok {the same wrapper around a body that works exits 0} -body {
+    set f [file join $root tests cases batch_ok.tcl]
+    catch {exec magic -dnull -noconsole $f </dev/null >/dev/null 2>@1}
+} -result 0
+
+

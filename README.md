@@ -1,0 +1,50 @@
+# fathom-tile
+
+A Tcl package for Magic 8.3 that tiles hand-drawn leaf cells into matched primitives (pairs,
+mirrors, guard rings, cap and resistor arrays), and the op-amp amp_fc2 built from them on
+sky130A and ihp-sg13g2, for readout front ends of cold detectors.
+
+What is built now: `ft::kit`, `ft::pair` and `ft::guardring` on sky130A, with hand-drawn leaves
+for nfet_g5v0d10v5 (W 6 um, L 1 um) and its psub ring; the gallery cell `pair_abba` is signed off
+(DRC, LVS, extraction and its layout-offset row). Everything else is open: `signoff/pending`
+lists every row, cell, fault and view not built or not met yet.
+
+## Two commands
+
+    make          # builds every layout from source and runs signoff on each built configuration
+    make test     # tcltest suites, the builds, every signoff run; ends 'N passed, N failed'
+
+`.ci/run` installs what is missing and runs `make test`. `KIT=sky130A|ihp-sg13g2` selects a kit
+where a target builds one kit; the Makefile exports `PDK=$(KIT)`.
+
+## Tools the project needs
+
+Magic 8.3, Netgen, ngspice and `signoff`, with the process kits under `$PDK_ROOT` (sky130A and
+ihp-sg13g2). `signoff` is the project's sign-off: it judges the layouts, netlists and benches that
+the project builds, and it is not part of this repository. Only a run whose last line is
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on `signoff/pending`.
+
+    signoff run signoff/gallery_sky130.toml
+
+## Using the package in an interactive Magic
+
+    export TCLLIBPATH=/path/to/fathom-tile/tcl
+    magic -dnull -noconsole
+    package require fathomtile
+    ft::kit sky130A
+    ft::pair inp -dev nfet_g5v0d10v5 -w 6 -l 1 -fingers 8 -pattern ABBA/BAAB -dummies 2
+    ft::guardring inp -tap psub
+
+The package finds `kits/` beside itself. The tiler's manual is `docs/tiler.md`.
+
+## Layout of the repository
+
+    tcl/fathomtile/     the package: kit.tcl, tile.tcl, pair.tcl, ring.tcl
+    kits/<kit>/         kit.tcl (data only) and leaf/*.mag, the hand-drawn leaves
+    designs/gallery/    the example primitives built alone, their schematics and bench
+    signoff/            configurations, copies of the locked limits, pending
+    tests/              tcltest suites (tests/tcl), test inputs (tests/cases), the test runners
+    docs/               tiler manual, review table, CI times
+
+`make lock` copies the locked limits files from the shared lock; it is run by a developer when
+the lock changes, never by CI.
