@@ -40,7 +40,7 @@ test:
 	tests/run
 
 # Run by a developer when the lock changes, never by CI: copies the locked limits files;
-# signoff/pending is then narrowed from ../shared/lock/signoff/pending by hand.
+# signoff/pending is then narrowed from ../shared/lock/signoff/pending by editing it.
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 

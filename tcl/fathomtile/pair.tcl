@@ -54,6 +54,11 @@ proc ft::CheckNewName {command name} {
     if {[cellname list exists $name] ne "0"} {
         error "$command: a cell named $name already exists; choose another name"
     }
+    set kit [Kit $command]
+    if {[file exists [file join [dict get $kit leafdir] $name.mag]] || [string match ft_scratch_* $name]} {
+        error "$command: $name is the name of a leaf of kit [dict get $kit name] or of a scratch cell;\
+               choose another name"
+    }
 }
 
 # Builds BODY in a scratch cell that becomes NAME at the end; on any error the scratch cell is
@@ -74,7 +79,7 @@ proc ft::Build {command name body} {
     select clear
     cellname rename $scratch $name
     load $prev
-    if {[cellname list exists $name] eq "0"} {
+    if {[cellname list exists $name] eq "0" || [cellname list exists $scratch] ne "0"} {
         catch {cellname delete $scratch -noprompt}
         error "$command: Magic did not rename $scratch to $name"
     }

@@ -75,7 +75,7 @@ test sky130A.tile.rows16 {16 fingers a device: the tile twice along each row} -b
     ft::tile::rows ABBA/BAAB {A B} 16
 } -result {ABBAABBA BAABBAAB}
 
-test sky130A.tile.gates {gate order of both rows with 2 dummies at each end, written out by hand} -body {
+test sky130A.tile.gates {gate order of both rows with 2 dummies at each end, as written in the test} -body {
     lmap r {ABBA BAAB} {ft::tile::gates $r 2}
 } -result {DDAABBBBAADD DDBBAAAABBDD}
 
@@ -108,6 +108,24 @@ foreach {name args pattern} {
         list $rc [string match $pattern $msg] [expr {[cells] eq $before}]
     } -result {1 1 1}
 }
+
+test sky130A.pair.bad.leafname {a pair named like a leaf of the kit fails and leaves no cell} -body {
+    set before [cells]
+    set rc [catch {ft::pair tap_psub_strip -dev nfet_g5v0d10v5 -w 6 -l 1 -fingers 8 -pattern ABBA/BAAB} msg]
+    list $rc [string match "*name of a leaf*" $msg] [expr {[cells] eq $before}]
+} -result {1 1 1}
+
+test sky130A.pair.bad.midway {an error while drawing deletes the scratch cell and gives the edit cell back} -setup {
+    set saved $::ft::kit
+    dict unset ::ft::kit mos nfet_g5v0d10v5_w6_l1 sd_straps
+} -body {
+    load keepme
+    set before [cells]
+    set rc [catch {ft::pair midway -dev nfet_g5v0d10v5 -w 6 -l 1 -fingers 8 -pattern ABBA/BAAB} msg]
+    list $rc [string match "ft::pair: *sd_straps*" $msg] [expr {[cells] eq $before}] [cellname list self]
+} -cleanup {
+    set ::ft::kit $saved
+} -result {1 1 1 keepme}
 
 # --- ft::pair and ft::guardring: the gallery's input pair ------------------------------------------
 
@@ -163,8 +181,8 @@ test sky130A.ring.bad {a ring around no cell, or with an unknown tap, fails and 
          [expr {[cells] eq $before}]
 } -result {1 1 1 1 1 1 1}
 
-test sky130A.ring.count {the gallery ring has the edge leaves worked out by hand} -body {
-    # By hand: inp's abutment box is 23.8 x 23.4 um (3 spines a side, 12 gates of 1.6 um and an
+test sky130A.ring.count {the gallery ring has the edge leaves counted from the geometry} -body {
+    # From the geometry, not from the tiler: inp's abutment box is 23.8 x 23.4 um (3 spines a side, 12 gates of 1.6 um and an
     # end of 0.6 um a row; two rows of 11.1 um and a 1.2 um strip band). With 0.5 um clearance
     # on each side the ring encloses 24.8 x 24.4 um, which edge leaves of 0.5 um close with
     # ceil(49.6) = 50 a horizontal side and ceil(48.8) = 49 a vertical side; 4 corners.

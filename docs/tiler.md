@@ -78,7 +78,7 @@ edge leaves of 0.5 um on each horizontal side and 49 on each vertical side, and 
 
 ## The leaves of sky130A
 
-Drawn by hand as .mag text (magscale 1 2, so one unit is 5 nm), one cell per file, each with a
+Written as .mag text, rectangle by rectangle (magscale 1 2, so one unit is 5 nm), one cell per file, each with a
 FIXED_BBOX abutment box and its terminal labelled on metal1. No kit cell, PCell or device
 generator made any of them; the test sky130A.leaf.original reads every file for such a name.
 
