@@ -1,0 +1,514 @@
+#!/usr/bin/env python3
+"""gm/ID sizing of amp_fc2 on sky130A against the specification at its worst corner.
+
+    python3 designs/amp_fc2/sizing/size.py                 # prints the budget, writes sizes_sky130.json
+    python3 designs/amp_fc2/sizing/size.py --out FILE      # writes elsewhere (CI compares)
+
+The circuit (architecture section 6): an nfet input pair M1/M2 with tail M0, pfet folding
+sources M3/M4, pfet cascodes M5/M6, an nfet wide-swing cascode mirror M7/M8 over M9/M10, the
+first-stage output at M6/M8; a common-source nfet M11 with pfet load M12; Miller Cc with Rz
+from out1 to out; the 10 uA reference into the diode M13 sets every current by mirrors.
+
+Every device is sized at tt, 27 C from the budget below (gm/ID, L, current, least area): its
+ID/W comes from pygmid's lookup of the table that lut.py wrote, W is rounded up to whole
+fingers of the leaf width. Each figure is then estimated at every locked corner with the
+devices' fixed ID/W (currents are mirrored from the fixed reference), and printed at tt and at
+its worst corner against its limit; an estimate that misses is printed as MISS.
+"""
+import argparse
+import datetime
+import json
+import math
+import os
+import subprocess
+import sys
+import tomllib
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.normpath(os.path.join(HERE, "..", "..", ".."))
+sys.path.insert(0, HERE)
+from lutfile import LutError, load  # noqa: E402
+
+LUT = os.path.join(HERE, "lut_sky130.npz")
+OUT = os.path.join(HERE, "sizes_sky130.json")
+LIMITS = os.path.join(ROOT, "signoff", "amp_fc2_sky130.limits.toml")
+LEAFDIR = os.path.join(ROOT, "kits", "sky130A", "leaf")
+K = 1.380649e-23
+
+N, P = "nfet_g5v0d10v5", "pfet_g5v0d10v5"
+
+# ---- the budget: every number the sizing starts from, in one place --------------------------
+BUDGET = {
+    "ibias": 10e-6,        # the reference, from vdd into M13
+    "i_tail": 80e-6,       # M0; 40 uA in each input device
+    "i_casc": 40e-6,       # each cascode branch M5/M7 and M6/M8
+    "i_out": 200e-6,       # M11 and M12
+    "i_bias": 30e-6,       # the bias branches that make the cascode and pfet gate voltages
+    "cc": 9e-12,           # Miller capacitor
+    "rz_gm2": 2.2,         # Rz = rz_gm2 / gm11 at tt: the zero in the left half plane
+    "cl": 10e-12,          # the specification's load, with
+    "rl": 20e3,            # 20 kOhm to vdd/2
+    "c_wire": 50e-15,      # wiring on each inner node (an allowance until extraction)
+    "cj_per_um": 0.8e-15,  # drain junction per um of W (an allowance: the table has no cdb)
+    "finger_w": 6.0,       # the leaves' finger width, um
+    "offset_target_mv": 4.0,   # a true 3 sigma below the 5 mV limit (design review B2)
+    # role: device, L (um), gm/ID at tt, current (budget key and factor), least area a side
+    # (um2, design review B1 and B2), VDS and VSB (V) at which the table is read, tiling.
+    "devices": {
+        "pair": dict(dev=N, L=1.0, gmid=16.0, i=("i_tail", 0.5), area=170, vds=2.2, vsb=0.8,
+                     tile="pair ABBA/BAAB", fingers_of=8),
+        "tail": dict(dev=N, L=2.0, gmid=8.0, i=("i_tail", 1.0), area=0, vds=0.7, vsb=0.0,
+                     tile="mirror with bias", fingers_of=1),
+        "fold": dict(dev=P, L=4.0, gmid=6.0, i=("i_fold", 1.0), area=160, vds=0.4, vsb=0.0,
+                     tile="mirror 1:1", fingers_of=2),
+        "pcas": dict(dev=P, L=1.0, gmid=12.0, i=("i_casc", 1.0), area=0, vds=1.5, vsb=0.4,
+                     tile="mirror 1:1", fingers_of=2),
+        "ncas": dict(dev=N, L=1.0, gmid=12.0, i=("i_casc", 1.0), area=0, vds=0.4, vsb=0.4,
+                     tile="mirror 1:1", fingers_of=2),
+        "sink": dict(dev=N, L=2.0, gmid=6.0, i=("i_casc", 1.0), area=40, vds=0.4, vsb=0.0,
+                     tile="mirror 1:1", fingers_of=2),
+        "out": dict(dev=N, L=0.5, gmid=12.0, i=("i_out", 1.0), area=0, vds=1.5, vsb=0.0,
+                    tile="single", fingers_of=1),
+        "load": dict(dev=P, L=1.0, gmid=10.0, i=("i_out", 1.0), area=0, vds=1.5, vsb=0.0,
+                     tile="single", fingers_of=1),
+    },
+}
+
+# Silicon's temperature coefficients of res_xhigh_po from the kit's model card (tnom 25 C);
+# the kit's behavioural resistor body does not apply them under ngspice, so the budget takes
+# the worse of both (see the study).
+RES_TC1 = -1.47e-3 - 5e-7 * 2000.0
+RES_TC2 = 2.7e-6
+
+# The limits of the specification that the estimates are held against (figure: (min, max)).
+ROWS = {
+    "gain_db": ("gain", 70.0, None),
+    "ugf_mhz": ("ugf", 5.0, None),
+    "pm_deg": ("pm", 55.0, None),
+    "en_nv": ("noise", None, 30.0),
+    "vos_3sigma_mv": ("offset", None, 5.0),
+    "idd_ua": ("supply_current", None, 600.0),
+    "psrr_db": ("psrr (stretch)", 60.0, None),
+    "swing_low_v": ("swing_low (stretch)", None, 0.3),
+    "swing_high_v": ("swing_high (stretch)", None, 0.3),
+    "area_um2": ("area (stretch)", None, 40000.0),
+    "cm_headroom_v": ("check: tail at vdd/2", 0.0, None),
+    "out1_headroom_v": ("check: mirror under out1", 0.0, None),
+}
+
+
+class Op:
+    """One device's small-signal values at a corner, for W in um."""
+
+    def __init__(self, vals, w):
+        self.w = w
+        for k, v in vals.items():
+            setattr(self, k, v * w if k in ("id", "gm", "gds", "gmbs", "cgg", "cgd", "sid") else v)
+
+    @property
+    def gmid(self):
+        return self.gm / self.id
+
+
+def interp_axis(grid, value, what):
+    g = np.asarray(grid, float)
+    if value < g[0] - 1e-12 or value > g[-1] + 1e-12:
+        raise LutError(f"{what} {value} is off the table ({g[0]} to {g[-1]})")
+    i = int(np.clip(np.searchsorted(g, value) - 1, 0, len(g) - 2))
+    t = (value - g[i]) / (g[i + 1] - g[i])
+    return i, t
+
+
+def op_point(lut, dev, corner, L, idw, vds, vsb):
+    """Values per um of W of DEV at CORNER where its drain current density is IDW (A/um)."""
+    m = lut.meta
+    if not any(abs(L - x) < 1e-9 for x in m["l_um"]):
+        raise LutError(f"L {L} um is not in the table ({m['l_um']})")
+    li = [abs(L - x) < 1e-9 for x in m["l_um"]].index(True)
+    j, tj = interp_axis(m["vds"], vds, "VDS")
+    k, tk = interp_axis(m["vsb"], vsb, "VSB")
+
+    def curve(q):
+        # Currents and conductances change exponentially with VDS and VSB in weak inversion:
+        # interpolate their logarithms; capacitances and vth linearly.
+        a = lut.grid(dev, corner, q)[li].astype(float)
+        lg = q in ("id", "gm", "gds", "gmbs")
+        if lg:
+            a = np.log(np.maximum(a, 1e-40))
+        a2 = a[:, j, :] * (1 - tj) + a[:, j + 1, :] * tj
+        r = a2[:, k] * (1 - tk) + a2[:, k + 1] * tk
+        return np.exp(r) if lg else r
+
+    ids = curve("id")
+    vgs = np.asarray(m["vgs"], float)
+    ok = ids > 1e-15
+    if idw <= ids[ok].min() or idw >= ids[ok].max():
+        raise LutError(f"{dev} L={L} at {corner}: ID/W {idw:.3e} A/um is off the table")
+    lg = np.log(ids[ok])
+    if np.any(np.diff(lg) <= 0):
+        raise LutError(f"{dev} L={L} at {corner}: the current does not rise with VGS")
+    x = float(np.interp(math.log(idw), lg, vgs[ok]))
+    out = {"vgs": x, "id": idw}
+    for q in ("gm", "gds", "gmbs", "vth", "cgg", "cgd"):
+        out[q] = float(np.interp(x, vgs, curve(q)))
+    # Noise is tabulated at one VDS and VSB = 0 over VGS: read it where the drain current
+    # density is the same, which is what sets both the thermal and the 1/f noise.
+    jn = [abs(v - m["noise_vds"]) < 1e-9 for v in m["vds"]].index(True)
+    idn = lut.grid(dev, corner, "id")[li, :, jn, 0]
+    okn = idn > 1e-15
+    if idw <= idn[okn].min() or idw >= idn[okn].max():
+        raise LutError(f"{dev} L={L} at {corner}: ID/W {idw:.3e} A/um is off the noise table")
+    xn = float(np.interp(math.log(idw), np.log(idn[okn]), vgs[okn]))
+    sn = lut.noise(dev, corner, m["noise_f"][0], L)
+    out["sid"] = float(np.exp(np.interp(xn, vgs, np.log(np.maximum(sn, 1e-40)))))
+    return out
+
+
+def max_gmid(lut, dev, corner, L, vds, vsb):
+    m = lut.meta
+    li = [abs(L - x) < 1e-9 for x in m["l_um"]].index(True)
+    j = int(np.argmin(np.abs(np.asarray(m["vds"]) - vds)))
+    k = int(np.argmin(np.abs(np.asarray(m["vsb"]) - vsb)))
+    ids = lut.grid(dev, corner, "id")[li, :, j, k]
+    gm = lut.grid(dev, corner, "gm")[li, :, j, k]
+    ok = ids > 1e-12
+    return float(np.max(gm[ok] / ids[ok]))
+
+
+def idw_for_gmid(lut, dev, L, gmid, vds, vsb):
+    """ID/W at tt, 27 C where gm/ID is GMID, from pygmid's lookup of the table."""
+    top = max_gmid(lut, dev, "tt_27", L, vds, vsb)
+    if gmid >= top:
+        raise LutError(f"{dev} L={L}: gm/ID {gmid} is at or above the table's largest, {top:.1f}")
+    lk = lut.pygmid(dev, "tt_27")
+    v = float(np.squeeze(lk.lookup("ID_W", GM_ID=gmid, L=L, VDS=vds, VSB=vsb)))
+    if not math.isfinite(v) or v <= 0:
+        raise LutError(f"{dev} L={L}: pygmid gave no ID/W for gm/ID {gmid}")
+    return v
+
+
+def leaf_family(dev, w, L):
+    def name(x):
+        s = f"{x:.3f}".rstrip("0").rstrip(".")
+        return s.replace(".", "p")
+    return f"{dev}_w{name(w)}_l{name(L)}"
+
+
+def size(lut, budget):
+    """Widths, fingers and leaves of every device at tt, 27 C."""
+    b = dict(budget)
+    b["i_fold"] = b["i_tail"] / 2 + b["i_casc"]
+    sizes = {}
+    for role, d in budget["devices"].items():
+        key, factor = d["i"]
+        i = b[key] * factor
+        idw = idw_for_gmid(lut, d["dev"], d["L"], d["gmid"], d["vds"], d["vsb"])
+        w = max(i / idw, d["area"] / d["L"])
+        fw = budget["finger_w"]
+        n = math.ceil(w / fw - 1e-9)
+        n = int(math.ceil(n / d["fingers_of"]) * d["fingers_of"])
+        fam = leaf_family(d["dev"], fw, d["L"])
+        sizes[role] = {
+            "dev": d["dev"], "model": "sky130_fd_pr__" + d["dev"], "L": d["L"], "finger_w": fw,
+            "fingers": n, "W": n * fw, "area_um2": n * fw * d["L"], "id": i,
+            "gmid_asked": d["gmid"], "vds": d["vds"], "vsb": d["vsb"], "tile": d["tile"],
+            "leaf_family": fam,
+            "leaves": [f"{fam}_{p}" for p in ("finger", "dummy", "end")],
+            "leaves_drawn": all(os.path.exists(os.path.join(LEAFDIR, f"{fam}_{p}.mag"))
+                                for p in ("finger", "dummy", "end")),
+        }
+    # The reference diode M13 mirrors into the tail: same L and finger, ratio i_tail / ibias.
+    ratio = budget["i_tail"] / budget["ibias"]
+    if abs(ratio - round(ratio)) > 1e-9:
+        raise ValueError(f"i_tail / ibias = {ratio} is not a whole mirror ratio")
+    t = sizes["tail"]
+    per = max(1, math.ceil(t["fingers"] / ratio - 1e-9))
+    t["fingers"] = int(per * round(ratio))
+    t["W"] = t["fingers"] * t["finger_w"]
+    t["area_um2"] = t["W"] * t["L"]
+    sizes["bias"] = dict(t, fingers=per, W=per * t["finger_w"], area_um2=per * t["finger_w"] * t["L"],
+                         id=budget["ibias"], tile="mirror with tail")
+    return sizes
+
+
+def corner_map(c):
+    """The table's corner for the nfet and for the pfet of a locked corner."""
+    proc = {"tt": ("tt", "tt"), "ss": ("ss", "ss"), "ff": ("ff", "ff"),
+            "sf": ("ss", "ff"), "fs": ("ff", "ss")}[c["process"]]
+    t = c["temp"]
+    return tuple(f"{p}_{t}" if p != "tt" else "tt_27" for p in proc)
+
+
+def device_ops(lut, sizes, corner):
+    """Every device's small-signal values at one locked corner, with its ID/W fixed."""
+    cn, cp = corner_map(corner)
+    ops = {}
+    for role, s in sizes.items():
+        c = cn if s["dev"] == N else cp
+        ops[role] = Op(op_point(lut, s["dev"], c, s["L"], s["id"] / s["W"], s["vds"], s["vsb"]), s["W"])
+    return ops
+
+
+def evaluate(lut, sizes, budget, corner, rz_nom):
+    """The estimates of every figure at one locked corner (a dict of the [[corner]] table),
+    with the nulling resistor RZ_NOM at the nominal corner."""
+    ops = device_ops(lut, sizes, corner)
+    pas = lut.meta["passives"]
+    cap_f = pas[{"high": "high", "low": "low"}.get(corner.get("cap"), "nom")]["cap_mim_m3_1_f_um2"] \
+        / pas["nom"]["cap_mim_m3_1_f_um2"]
+    res_f = pas[{"high": "high", "low": "low"}.get(corner.get("res"), "nom")]["res_xhigh_po_ohm_sq"] \
+        / pas["nom"]["res_xhigh_po_ohm_sq"]
+    dt = corner["temp"] - 25.0
+    res_tc = 1 + RES_TC1 * dt + RES_TC2 * dt * dt
+    T = corner["temp"] + 273.15
+    ut = K * T / 1.602176634e-19
+    m1, m0, m3, m5, m7, m9, m11, m12 = (ops[r] for r in
+                                          ("pair", "tail", "fold", "pcas", "ncas", "sink", "out", "load"))
+    gm1 = m1.gm
+    # First stage: the cascoded output resistances up and down.
+    r_up = (m5.gm + m5.gmbs) / m5.gds * (1 / (m3.gds + m1.gds))
+    r_dn = (m7.gm + m7.gmbs) / m7.gds / m9.gds
+    r1 = 1 / (1 / r_up + 1 / r_dn)
+    r2 = 1 / (m11.gds + m12.gds + 1 / budget["rl"])
+    a1 = gm1 * r1
+    a2 = m11.gm * r2
+    gain_db = 20 * math.log10(a1 * a2)
+    cj = budget["cj_per_um"]
+    cw = budget["c_wire"]
+    cc = budget["cc"] * cap_f + m11.cgd
+    c1 = m11.cgg - m11.cgd + m5.cgd + m7.cgd + cj * (m5.w + m7.w) + cw
+    c2 = budget["cl"] + m12.cgd + cj * (m11.w + m12.w) + cw
+    rz = rz_nom * res_f
+    # Poles and zeros of the loop gain (the follower feeds back all of the output).
+    p1 = 1 / (r1 * a2 * cc)
+    p2 = m11.gm * cc / (c1 * c2 + cc * (c1 + c2))
+    cf = m3.cgd + m1.cgd + m5.cgg + cj * (m3.w + m1.w) + cw           # folding node
+    pf = (m5.gm + m5.gmbs) / cf
+    cm = 2 * m9.cgg + m7.cgd + cj * m7.w + cw                          # mirror gate node
+    pm_ = m9.gm / cm                                                     # mirror pole
+    results = {}
+    for tc in (1.0, res_tc):
+        rzc = rz * tc
+        zinv = cc * (1 / m11.gm - rzc)          # 1/z: negative is a left-half-plane zero
+        p3c = 1 / (rzc * c1)
+        f = np.logspace(3, 10, 4000)
+        s = 2j * np.pi * f
+        tf = a1 * a2 * (1 - s * zinv) * (1 + s / (2 * pm_)) / (
+            (1 + s / p1) * (1 + s / p2) * (1 + s / p3c) * (1 + s / pf) * (1 + s / pm_))
+        mag = np.abs(tf)
+        if mag[-1] >= 1 or mag[0] <= 1:
+            raise ValueError("the loop gain does not cross unity between 1 kHz and 10 GHz")
+        i = int(np.argmax(mag < 1))
+        fu = float(np.exp(np.interp(0, -np.log(mag[i - 1:i + 1]), np.log(f[i - 1:i + 1]))))
+        ph = np.unwrap(np.angle(tf))
+        phase = float(np.interp(math.log(fu), np.log(f), ph))
+        pm = 180 + math.degrees(phase)
+        t10k = float(np.abs(a1 * a2 * (1 - 2j * np.pi * 1e4 * zinv) / (
+            (1 + 2j * np.pi * 1e4 / p1) * (1 + 2j * np.pi * 1e4 / p2))))
+        if not results or pm < results["pm_deg"]:
+            results.update(ugf_mhz=fu / 1e6, pm_deg=pm, psrr_db=20 * math.log10(t10k), rz_tc=tc)
+    # Noise at 100 kHz, input-referred: both sides of the pair, folding sources and sinks.
+    s_in = 2 * (m1.sid + m3.sid + m9.sid) / gm1 ** 2
+    en_nv = math.sqrt(s_in) * 1e9
+    thermal = math.sqrt(2 * 4 * K * T * (1 / gm1) * (1 + m3.gm / gm1 + m9.gm / gm1)) * 1e9
+    idd = (budget["ibias"] + budget["i_bias"] + 2 * (budget["i_tail"] / 2 + budget["i_casc"])
+           + budget["i_out"])
+    # Swing: the output device and its load need their saturation voltage, about 2/(gm/ID) in
+    # strong inversion and 4 kT/q in weak; M11 carries i_out plus what the load draws at the
+    # low end (gm/ID falls with the square root of the current).
+    i_extra = (corner["vdd"] / 2 - 0.3) / budget["rl"]
+    g11 = m11.gmid / math.sqrt((budget["i_out"] + i_extra) / budget["i_out"])
+    swing_low = max(2 / g11, 4 * ut)
+    swing_high = max(2 / m12.gmid, 4 * ut)
+    # Headroom (design checks, not rows of the specification). The input pair at common mode
+    # vdd/2 leaves the tail its drain-source voltage; M11's gate (out1) holds the cascoded
+    # mirror below it. The pair's source voltage is its own bulk bias: iterate on it.
+    vdsat = lambda o: max(2 / o.gmid, 4 * ut)
+    s1 = sizes["pair"]
+    vs = 0.8
+    for _ in range(4):
+        o1 = Op(op_point(lut, N, corner_map(corner)[0], s1["L"], s1["id"] / s1["W"], s1["vds"],
+                         min(max(vs, 0.0), 0.8)), s1["W"])
+        vs = corner["vdd"] / 2 - o1.vgs
+    cm_headroom = vs - vdsat(m0)
+    out1_headroom = m11.vgs - vdsat(m9) - vdsat(m7)
+    results.update(gain_db=gain_db, en_nv=en_nv, cm_headroom_v=cm_headroom,
+                   out1_headroom_v=out1_headroom, en_thermal_nv=thermal, idd_ua=idd * 1e6,
+                   swing_low_v=swing_low, swing_high_v=swing_high,
+                   gm1_us=gm1 * 1e6, gm2_us=m11.gm * 1e6, p2_mhz=p2 / 2 / math.pi / 1e6,
+                   pf_mhz=pf / 2 / math.pi / 1e6, pmirror_mhz=pm_ / 2 / math.pi / 1e6)
+    return results, ops
+
+
+def offset(lut, sizes, budget):
+    """3 sigma of the input offset at tt from the Pelgrom coefficients in the table."""
+    pel = lut.meta["pelgrom"]
+    coef = {}
+    for dev, v in pel.items():
+        runs = v["runs"]
+        avt = max(r["avt_mv_um"] for r in runs)
+        a = [r for r in runs if r["gm_id"] == 15.0 and r["w"] * r["l"] == runs[0]["w"] * runs[0]["l"]][0]
+        b = [r for r in runs if r["gm_id"] != 15.0][0]
+        # sigma(dVgs)^2 = sigma(dVth)^2 + (sigma(dbeta/beta)/(gm/ID))^2 on the same devices.
+        d2 = max(b["sigma_dvgs_mv"] ** 2 - b["sigma_dvth_mv"] ** 2, 0.0)
+        abeta = math.sqrt(d2) * 1e-3 * b["gm_id"] * math.sqrt(b["w"] * b["l"])   # 1 * um
+        coef[dev] = (avt * 1e-3, abeta)
+    ops = device_ops(lut, sizes, {"process": "tt", "temp": 27, "vdd": 3.3})
+    gm1 = ops["pair"].gm
+    terms = {}
+    for role in ("pair", "fold", "sink"):
+        s = sizes[role]
+        avt, abeta = coef[s["dev"]]
+        area = s["W"] * s["L"]
+        gmid = ops[role].gmid
+        sv = math.sqrt(avt ** 2 + (abeta / gmid) ** 2) / math.sqrt(area)   # V, dVgs of the pair
+        ref = 1.0 if role == "pair" else ops[role].gm / gm1
+        terms[role] = sv * ref
+    sigma = math.sqrt(sum(v ** 2 for v in terms.values()))
+    return 3 * sigma * 1e3, {k: v * 1e3 for k, v in terms.items()}, coef
+
+
+def area_estimate(lut, sizes, budget):
+    """Layout area from the gate area and Cc: pair_abba, the gallery's signed-off pair, takes
+    692.7 um2 for 96 um2 of gate with its dummies, straps and ring (7.2 times); the MIM cap
+    takes its plate area and 30% for its spacing and ring."""
+    pairs = {"pair", "fold", "pcas", "ncas", "sink"}
+    gate = sum(s["W"] * s["L"] * (2 if role in pairs else 1) for role, s in sizes.items())
+    cmim = lut.meta["passives"]["nom"]["cap_mim_m3_1_f_um2"]
+    return 692.68 / 96.0 * gate + 1.3 * budget["cc"] / cmim
+
+
+def judge(value, lo, hi):
+    """'met' or 'MISS' for VALUE against a lower bound LO and an upper bound HI (None: none)."""
+    if value is None or not math.isfinite(value):
+        return "MISS"
+    if lo is not None and value < lo:
+        return "MISS"
+    if hi is not None and value > hi:
+        return "MISS"
+    return "met"
+
+
+def worst(values, lo, hi):
+    """The (corner, value) of VALUES {corner: value} nearest to failing: the least value where
+    only a lower bound is set, the greatest where an upper one is."""
+    if not values:
+        raise ValueError("no values to pick a worst from")
+    if lo is not None and hi is None:
+        return min(values.items(), key=lambda kv: (kv[1], kv[0]))
+    if hi is not None and lo is None:
+        return max(values.items(), key=lambda kv: (kv[1], kv[0]))
+    raise ValueError("a worst needs exactly one bound")
+
+
+def corners():
+    with open(LIMITS, "rb") as f:
+        lim = tomllib.load(f)
+    out = lim.get("corner", [])
+    if not out:
+        raise ValueError(f"{LIMITS} lists no corner")
+    return out
+
+
+def commit():
+    """HEAD's short hash, with '+changes' when the sizing folder differs from it."""
+    try:
+        head = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short", "HEAD"],
+                              capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "-C", ROOT, "status", "--porcelain", "--", HERE],
+                               capture_output=True, text=True, check=True).stdout.strip()
+        return head + ("+changes" if dirty else "")
+    except Exception:
+        return "unknown"
+
+
+def run(lut_path, out_path, quiet=False):
+    lut = load(lut_path)
+    budget = BUDGET
+    sizes = size(lut, budget)
+    ops_tt = device_ops(lut, sizes, {"process": "tt", "temp": 27, "vdd": 3.3})
+    for role, s in sizes.items():
+        o = ops_tt[role]
+        s.update(gm_tt=o.gm, gmid_tt=o.gmid, vgs_tt=o.vgs, gds_tt=o.gds)
+    rz = budget["rz_gm2"] / sizes["out"]["gm_tt"]
+    per = {}
+    for c in corners():
+        r, _ = evaluate(lut, sizes, budget, c, rz)
+        per[c["name"]] = r
+    vos3, vos_terms, coef = offset(lut, sizes, budget)
+    area = area_estimate(lut, sizes, budget)
+    for r in per.values():
+        r["area_um2"] = area
+    table = []
+    for fig, (row, lo, hi) in ROWS.items():
+        if fig == "vos_3sigma_mv":
+            table.append(dict(figure=fig, row=row, tt=vos3, worst=vos3, corner="tt (mismatch)",
+                              lo=lo, hi=hi, verdict=judge(vos3, lo, hi)))
+            continue
+        vals = {k: v[fig] for k, v in per.items()}
+        c, v = worst(vals, lo, hi)
+        table.append(dict(figure=fig, row=row, tt=per["tt"][fig], worst=v, corner=c, lo=lo, hi=hi,
+                          verdict=judge(v, lo, hi)))
+    result = {
+        "generated": "by designs/amp_fc2/sizing/size.py from lut_sky130.npz; do not edit",
+        "kit": "sky130A", "commit": commit(), "date": datetime.date.today().isoformat(),
+        "budget": {k: v for k, v in budget.items() if k != "devices"},
+        "cc_f": budget["cc"], "rz_ohm": rz,
+        "rz_segments_note": "res_xhigh_po, about 2.1 kOhm a square at nom",
+        "devices": sizes,
+        "estimates": table,
+        "offset_terms_mv": vos_terms,
+        "pelgrom": {d: {"avt_mv_um": a * 1e3, "abeta_pct_um": b * 100} for d, (a, b) in coef.items()},
+        "per_corner": per,
+    }
+    if not quiet:
+        print_report(result)
+    # The first line says what wrote the file: "generated" is its first key.
+    text = json.dumps(result, indent=1, default=float)
+    text = "{" + text[1:].lstrip()
+    tmp = out_path + ".tmp"
+    with open(tmp, "w") as f:
+        f.write(text + "\n")
+    os.replace(tmp, out_path)
+    return result
+
+
+def fmt(v):
+    return "-" if v is None else f"{v:.3g}"
+
+
+def print_report(r):
+    print(f"amp_fc2 sizing on sky130A (size.py, commit {r['commit']}, {r['date']})")
+    print(f"{'device':6} {'model':16} {'L':>4} {'fing':>4} {'W':>6} {'area':>6} {'ID uA':>6} "
+          f"{'gm/ID':>6} {'gm uS':>7} {'VGS':>5} leaves")
+    for role, s in r["devices"].items():
+        print(f"{role:6} {s['dev']:16} {s['L']:4g} {s['fingers']:4d} {s['W']:6g} {s['area_um2']:6g} "
+              f"{s['id'] * 1e6:6.1f} {s['gmid_tt']:6.2f} {s['gm_tt'] * 1e6:7.1f} {s['vgs_tt']:5.2f} "
+              f"{s['leaf_family']}{'' if s['leaves_drawn'] else ' (not drawn yet)'}")
+    print(f"Cc {r['cc_f'] * 1e12:.2f} pF, Rz {r['rz_ohm'] / 1e3:.2f} kOhm at nom")
+    print(f"{'figure':16} {'row':22} {'tt':>8} {'worst':>8} {'at':18} {'limit':>10} verdict")
+    for e in r["estimates"]:
+        lim = (">= " + fmt(e["lo"])) if e["lo"] is not None else ("<= " + fmt(e["hi"]))
+        print(f"{e['figure']:16} {e['row']:22} {e['tt']:8.3g} {e['worst']:8.3g} {e['corner']:18} "
+              f"{lim:>10} {e['verdict']}")
+    misses = [e for e in r["estimates"] if e["verdict"] != "met"]
+    print(f"{len(r['estimates']) - len(misses)} estimates met, {len(misses)} missed"
+          + ("".join(f"\nMISS {e['row']}: {e['worst']:.3g} at {e['corner']}" for e in misses)))
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--lut", default=LUT)
+    ap.add_argument("--out", default=OUT)
+    a = ap.parse_args()
+    try:
+        run(a.lut, a.out)
+    except LutError as e:
+        print(f"size.py: {e}", file=sys.stderr)
+        sys.exit(2)
+
+
+if __name__ == "__main__":
+    main()
