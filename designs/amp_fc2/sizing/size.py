@@ -413,11 +413,13 @@ def corners():
 
 
 def commit():
-    """HEAD's short hash, with '+changes' when the sizing folder differs from it."""
+    """HEAD's short hash, with '+changes' when the sizing scripts or the table differ from it
+    (the sizes file itself is what this run writes)."""
     try:
         head = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short", "HEAD"],
                               capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "-C", ROOT, "status", "--porcelain", "--", HERE],
+        dirty = subprocess.run(["git", "-C", ROOT, "status", "--porcelain", "--",
+                                os.path.join(HERE, "*.py"), LUT],
                                capture_output=True, text=True, check=True).stdout.strip()
         return head + ("+changes" if dirty else "")
     except Exception:
