@@ -7,7 +7,9 @@ sky130A and ihp-sg13g2, for readout front ends of cold detectors.
 What is built now: `ft::kit`, `ft::pair` and `ft::guardring` on sky130A, with hand-drawn leaves
 for nfet_g5v0d10v5 (W 6 um, L 1 um) and its psub ring; the gallery cell `pair_abba` is signed off
 (DRC, LVS, extraction and its layout-offset row). Everything else is open: `signoff/pending`
-lists every row, cell, fault and view not built or not met yet.
+lists every row, cell, fault and view not built or not met yet. The gm/ID sizing study of
+amp_fc2 on sky130A is done (`designs/amp_fc2/sizing`, `docs/study_sizing.md`); its schematic,
+benches and layout are not built yet.
 
 ## Two commands
 
@@ -20,7 +22,7 @@ where a target builds one kit; the Makefile exports `PDK=$(KIT)`.
 ## Tools the project needs
 
 Magic 8.3, Netgen, ngspice and `signoff`, with the process kits under `$PDK_ROOT` (sky130A and
-ihp-sg13g2). `signoff` is the project's sign-off: it judges the layouts, netlists and benches that
+ihp-sg13g2); Python 3.11 with pygmid 1.2.12 (numpy, scipy) and pytest, which `.ci/run` installs. `signoff` is the project's sign-off: it judges the layouts, netlists and benches that
 the project builds, and it is not part of this repository. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on `signoff/pending`.
 
@@ -42,8 +44,13 @@ The package finds `kits/` beside itself. The tiler's manual is `docs/tiler.md`.
     tcl/fathomtile/     the package: kit.tcl, tile.tcl, pair.tcl, ring.tcl
     kits/<kit>/         kit.tcl (data only) and leaf/*.mag, the hand-drawn leaves
     designs/gallery/    the example primitives built alone, their schematics and bench
+    designs/amp_fc2/sizing/  lut.py (ngspice tables), size.py (gm/ID sizing), their outputs
+
+    python3 designs/amp_fc2/sizing/lut.py       # rewrites lut_sky130.npz (about 30 s on 6 workers)
+    python3 designs/amp_fc2/sizing/size.py      # prints the budget, rewrites sizes_sky130.json
+
     signoff/            configurations, copies of the locked limits, pending
-    tests/              tcltest suites (tests/tcl), test inputs (tests/cases), the test runners
+    tests/              tcltest suites (tests/tcl), pytest (tests/python), test inputs (tests/cases)
     docs/               tiler manual, review table, CI times
 
 `make lock` copies the locked limits files from the shared lock; it is run by a developer when
