@@ -13,6 +13,7 @@ ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), "..", ".."))
 SIZING = os.path.join(ROOT, "designs", "amp_fc2", "sizing")
 sys.path.insert(0, SIZING)
 
+import lut as lutpy  # noqa: E402
 import lutfile  # noqa: E402
 import size  # noqa: E402
 
@@ -64,6 +65,32 @@ def test_pair_gm_by_hand(lut):
     gm = o["gm"] * s["W"]
     assert gm == pytest.approx((o["gm"] / o["id"]) * s["id"], rel=1e-9)
     assert 10 < o["gm"] / o["id"] < 25
+
+
+@pytest.mark.parametrize("alpha", [1.0, 1.3, 0.8])
+def test_noise_parts_of_a_made_up_spectrum(alpha):
+    """A/f^alpha + B at 100 kHz, 1 MHz, 10 MHz splits back into A/f1^alpha and B."""
+    f = np.array([1e5, 1e6, 1e7])
+    s = 1e-23 * (f / 1e5) ** -alpha + 2e-24
+    th, fl = lutpy.noise_parts(s.reshape(3, 1))
+    assert th[0] == pytest.approx(2e-24, rel=1e-6)
+    assert fl[0] == pytest.approx(1e-23, rel=1e-6)
+
+
+def test_noise_parts_without_a_1_over_f_part():
+    """A flat spectrum has no 1/f part: all of it is thermal, and nothing is negative."""
+    s = np.array([2e-24, 2e-24, 2e-24]).reshape(3, 1)
+    th, fl = lutpy.noise_parts(s)
+    assert th[0] == pytest.approx(2e-24)
+    assert fl[0] == 0.0
+
+
+def test_pair_gamma_is_a_thermal_noise_factor(lut):
+    """The table's thermal part over 4kT gm at the pair's tt point: between 0.5 and 2."""
+    s = size.size(lut, size.BUDGET)["pair"]
+    o = size.op_point(lut, size.N, "tt_27", s["L"], s["id"] / s["W"], s["vds"], s["vsb"])
+    gamma = o["sid_th"] / (4 * size.K * 300.15 * o["gm"])
+    assert 0.5 < gamma < 2.0
 
 
 # --- the picks and the verdicts ---------------------------------------------------------------------

@@ -9,7 +9,7 @@ with one thread; the folder holds four devices of W = 6 um (the leaves' finger w
 lengths L that the leaves may use, side by side on one gate, drain and bulk source. Per um of W
 it tabulates id, gm, gds, gmbs, vth, cgg and cgd (overlap included) over VGS, VDS and VSB, and
 the drain current noise density at 100 kHz, 1 MHz and 10 MHz (1/f included) over VGS at one
-VDS. A pfet is tabulated with the magnitudes of its voltages and currents.
+VDS, and from these its thermal part and its 1/f part at 100 kHz. A pfet is tabulated with the magnitudes of its voltages and currents.
 
 A fixed-seed Monte Carlo of 100 pairs at two areas (W/L 6/1 and 12/2, the same W/L) on the
 kit's mismatch corner gives the Pelgrom coefficient of each device: sigma(dVth) and
@@ -215,6 +215,24 @@ def mc_pairs(dev, area, seed, idw, lib, folder):
     return float(np.std(dvth, ddof=1)), float(np.std(dvgs, ddof=1))
 
 
+def noise_parts(s):
+    """Thermal and 1/f parts at the first frequency of S [f, ...], three decades apart.
+
+    With S(f) = A f^-a + B at f1, 10 f1 and 100 f1: (S1 - S2) / (S2 - S3) = 10^a, the 1/f part
+    at f1 is (S1 - S2) / (1 - 10^-a), and B is the thermal part. Where the 1/f part is too small
+    to fit (a difference not positive, or a slope outside 0.5 to 2), B is S at the highest
+    frequency and the 1/f part what is left at f1."""
+    s1, s2, s3 = (np.asarray(x, float) for x in s)
+    d12, d23 = s1 - s2, s2 - s3
+    with np.errstate(divide="ignore", invalid="ignore"):
+        a = np.log10(d12 / d23)
+        fl = d12 / (1 - 10.0 ** (-a))
+    ok = (d12 > 0) & (d23 > 0) & np.isfinite(a) & (a > 0.5) & (a < 2.0)
+    flicker = np.where(ok, fl, np.maximum(s1 - s3, 0.0))
+    thermal = np.where(ok, s1 - fl, s3)
+    return np.maximum(thermal, 0.0), flicker
+
+
 def passive(corner, lib, folder):
     """Sheet resistance of res_xhigh_po and area capacitance of cap_mim_m3_1 at a corner, 27 C.
 
@@ -265,7 +283,10 @@ def build(workers):
     out = {}
     for dev in DEVICES:
         out[f"{dev}/table"] = np.stack([tables[(dev, p, t)][0] for (p, t) in CORNERS]).astype(np.float32)
-        out[f"{dev}/noise"] = np.stack([tables[(dev, p, t)][1] for (p, t) in CORNERS]).astype(np.float32)
+        noise = np.stack([tables[(dev, p, t)][1] for (p, t) in CORNERS])
+        out[f"{dev}/noise"] = noise.astype(np.float32)
+        th, fl = noise_parts(np.moveaxis(noise, 1, 0))
+        out[f"{dev}/noise_parts"] = np.stack([th, fl], axis=1).astype(np.float32)
     # Pelgrom coefficients at tt, 27 C.
     pelgrom = {}
     mc_jobs = []
@@ -304,7 +325,8 @@ def build(workers):
         "corners": [f"{p}_{t}" for p, t in CORNERS], "quantities": QTY,
         "units": "per um of W: id A, gm gds gmbs S, vth V, cgg cgd F; noise A^2/Hz",
         "noise_vds": NOISE_VDS, "noise_f": NOISE_F, "pelgrom": pelgrom, "passives": passives,
-        "axes": "table[corner, quantity, L, VGS, VDS, VSB]; noise[corner, f, L, VGS]",
+        "axes": "table[corner, quantity, L, VGS, VDS, VSB]; noise[corner, f, L, VGS];"
+                " noise_parts[corner, (thermal, 1/f at the first f), L, VGS]",
     }
     out["meta"] = np.array(json.dumps(meta))
     shutil.rmtree(top, ignore_errors=True)

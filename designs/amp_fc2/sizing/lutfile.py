@@ -38,8 +38,9 @@ class Lut:
         shape = (len(m["corners"]), len(m["quantities"]), len(m["l_um"]), len(m["vgs"]),
                  len(m["vds"]), len(m["vsb"]))
         nshape = (len(m["corners"]), len(m["noise_f"]), len(m["l_um"]), len(m["vgs"]))
+        pshape = (len(m["corners"]), 2, len(m["l_um"]), len(m["vgs"]))
         for dev in self.devices:
-            for name, want in (("table", shape), ("noise", nshape)):
+            for name, want in (("table", shape), ("noise", nshape), ("noise_parts", pshape)):
                 a = self.data.get(f"{dev}/{name}")
                 if a is None or a.shape != want:
                     got = None if a is None else a.shape
@@ -77,6 +78,12 @@ class Lut:
         """Drain current noise density (A^2/Hz per um of W) over VGS at the noise VDS."""
         a = self.data[f"{dev}/noise"][self.corner(corner)]
         return a[self._index("noise_f", f, "frequency"), self._index("l_um", L, "L")]
+
+    def noise_parts(self, dev, corner, L):
+        """(thermal, 1/f at the first noise frequency) over VGS, A^2/Hz per um of W."""
+        a = self.data[f"{dev}/noise_parts"][self.corner(corner)]
+        i = self._index("l_um", L, "L")
+        return a[0, i], a[1, i]
 
     def pygmid(self, dev, corner):
         """A pygmid Lookup of DEV at CORNER: pygmid reads a pickled dict of arrays."""

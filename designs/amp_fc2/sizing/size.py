@@ -105,7 +105,8 @@ class Op:
     def __init__(self, vals, w):
         self.w = w
         for k, v in vals.items():
-            setattr(self, k, v * w if k in ("id", "gm", "gds", "gmbs", "cgg", "cgd", "sid") else v)
+            setattr(self, k, v * w if k in ("id", "gm", "gds", "gmbs", "cgg", "cgd", "sid", "sid_th",
+                                             "sid_fl") else v)
 
     @property
     def gmid(self):
@@ -161,8 +162,10 @@ def op_point(lut, dev, corner, L, idw, vds, vsb):
     if idw <= idn[okn].min() or idw >= idn[okn].max():
         raise LutError(f"{dev} L={L} at {corner}: ID/W {idw:.3e} A/um is off the noise table")
     xn = float(np.interp(math.log(idw), np.log(idn[okn]), vgs[okn]))
-    sn = lut.noise(dev, corner, m["noise_f"][0], L)
-    out["sid"] = float(np.exp(np.interp(xn, vgs, np.log(np.maximum(sn, 1e-40)))))
+    at = lambda a: float(np.exp(np.interp(xn, vgs, np.log(np.maximum(a, 1e-40)))))
+    out["sid"] = at(lut.noise(dev, corner, m["noise_f"][0], L))
+    th, fl = lut.noise_parts(dev, corner, L)
+    out["sid_th"], out["sid_fl"] = at(th), at(fl)
     return out
 
 
@@ -312,7 +315,11 @@ def evaluate(lut, sizes, budget, corner, rz_nom):
     # Noise at 100 kHz, input-referred: both sides of the pair, folding sources and sinks.
     s_in = 2 * (m1.sid + m3.sid + m9.sid) / gm1 ** 2
     en_nv = math.sqrt(s_in) * 1e9
+    # Its thermal and 1/f parts, and 4kT/gm of the same devices (gamma = 1) for comparison.
+    en_th = math.sqrt(2 * (m1.sid_th + m3.sid_th + m9.sid_th) / gm1 ** 2) * 1e9
+    en_fl = math.sqrt(2 * (m1.sid_fl + m3.sid_fl + m9.sid_fl) / gm1 ** 2) * 1e9
     thermal = math.sqrt(2 * 4 * K * T * (1 / gm1) * (1 + m3.gm / gm1 + m9.gm / gm1)) * 1e9
+    gamma_pair = m1.sid_th / (4 * K * T * m1.gm)
     idd = (budget["ibias"] + budget["i_bias"] + 2 * (budget["i_tail"] / 2 + budget["i_casc"])
            + budget["i_out"])
     # Swing: the output device and its load need their saturation voltage, about 2/(gm/ID) in
@@ -334,6 +341,7 @@ def evaluate(lut, sizes, budget, corner, rz_nom):
         vs = corner["vdd"] / 2 - o1.vgs
     cm_headroom = vs - vdsat(m0)
     out1_headroom = m11.vgs - vdsat(m9) - vdsat(m7)
+    results.update(en_th_nv=en_th, en_fl_nv=en_fl, gamma_pair=gamma_pair)
     results.update(gain_db=gain_db, en_nv=en_nv, cm_headroom_v=cm_headroom,
                    out1_headroom_v=out1_headroom, en_thermal_nv=thermal, idd_ua=idd * 1e6,
                    swing_low_v=swing_low, swing_high_v=swing_high,
