@@ -5,8 +5,8 @@ each row of the specification at its worst corner. All figures here are estimate
 `size.py`, not simulations of the amplifier: the schematic and its benches come next, and the
 rows are judged by `signoff` after extraction.
 
-Run: `python3 designs/amp_fc2/sizing/size.py`, commit b453bf9, 2026-12-21, table
-`lut_sky130.npz` from `lut.py` at c098ce7, 2026-12-21 (ngspice 45; sky130A Magic tech 1.0.493,
+Run: `python3 designs/amp_fc2/sizing/size.py`, commit f2a8bf6, 2026-12-21, table
+`lut_sky130.npz` from `lut.py` at 42ae2f3, 2026-12-21 (ngspice 45; sky130A Magic tech 1.0.493,
 models_fet.spice sha1 a7e5a7c65428).
 
 ## Method
@@ -16,8 +16,9 @@ models_fet.spice sha1 a7e5a7c65428).
    thread: VGS 0 to 2.5 V (25 mV steps from 0.4 to 1.6 V), VDS 0.2 to 3.3 V (7 values), VSB 0,
    0.4 and 0.8 V, at tt 27 C and at ss and ff, -40 and 125 C. Per um of W: id, gm, gds, gmbs,
    vth, cgg and cgd (BSIM4's intrinsic cgd plus the overlap cgdo), and the drain current noise
-   density at 100 kHz, 1 MHz and 10 MHz at VDS 1 V (a 1 ohm noiseless resistor reads it). The
-   file is 1.27 MB; a pfet is stored with the magnitudes of its voltages and currents.
+   density at 100 kHz, 1 MHz and 10 MHz at VDS 1 V (a 1 ohm noiseless resistor reads it), split
+   into its thermal part and its 1/f part at 100 kHz by fitting A/f^a + B to the three. The
+   file is 1.29 MB; a pfet is stored with the magnitudes of its voltages and currents.
 2. `size.py` holds the whole budget in one dict (currents, gm/ID and L of each device, least
    area for noise and offset, Cc, Rz). Each device's ID/W at tt comes from pygmid's lookup;
    W is rounded up to whole 6 um fingers, the pair to a multiple of 8 (its ABBA/BAAB tile).
@@ -74,6 +75,12 @@ One row per row of the specification: the estimate at tt and at its worst of the
 | area | stretch | 24 700 um2 | same | layout | < 40 000 um2 | 15 000 um2 |
 | noise_vs_hand | stretch | not estimated: a figure of the noise bench | | | | |
 | k2, w2, w2_tt | stretch (shaper2) | not estimated here (architecture section 7) | | | | |
+
+The noise at 100 kHz is mostly 1/f: at tt 18.2 nV/rtHz is 8.8 thermal and 16.0 1/f; at
+ss_3v0_125 22.0 is 12.1 and 18.4. The pair's thermal part is 0.97 of 4kT gm at tt (weak
+inversion), and the thermal floor 8.8 nV/rtHz agrees with 4kT/gm of the same devices,
+9.1 nV/rtHz, within 4%. More pair area lowers the 1/f part as 1/sqrt(area) and costs input
+capacitance, which a charge-sensitive front end pays for in series noise.
 
 Design checks that are not rows: the tail keeps 0.26 V at vdd/2 input common mode (worst
 sf_3v0_m40), and M11's gate keeps 0.18 V above the sinks' and cascodes' saturation voltages
