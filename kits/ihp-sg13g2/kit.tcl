@@ -4,6 +4,7 @@
 set tech ihp-sg13g2
 set scalegrid {1 2}
 set grid 0.005
+set abut_grid 0.1
 
 # No device has leaves yet: ft::pair on this kit says that the device is unknown.
 set devices {}

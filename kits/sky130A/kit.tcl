@@ -5,6 +5,8 @@ set tech sky130A
 # Magic's internal grid after `scalegrid 1 2`: the leaves are written with magscale 1 2.
 set scalegrid {1 2}
 set grid 0.005
+# Every leaf's FIXED_BBOX lies on this abutment grid (um).
+set abut_grid 0.1
 
 # The user's device names: Magic device, SPICE model, leaf stem, body tap.
 set devices {

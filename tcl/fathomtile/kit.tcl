@@ -32,7 +32,7 @@ proc ft::ReadKit {name file} {
         error "ft::kit: $file does not read as data: $msg"
     }
     set rec [dict create name $name file $file leafdir [file join [file dirname $file] leaf]]
-    foreach v {tech scalegrid grid devices mos route taps} {
+    foreach v {tech scalegrid grid abut_grid devices mos route taps} {
         if {[catch {$i eval [list set $v]} val]} {
             interp delete $i
             error "ft::kit: $file sets no '$v'"

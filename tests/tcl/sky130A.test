@@ -267,6 +267,17 @@ test sky130A.leaf.geometry {the kit record's pitch, end and row box agree with t
          [expr {[list $fy0 $fy1] eq [lmap v [dict get $g ybox] {ft::U $v}] && [list $fy0 $fy1] eq [list $dy0 $dy1] && [list $ey0 $ey1] eq [list $fy0 $fy1]}]
 } -result {1 1 1 1}
 
+test sky130A.leaf.grid {every leaf's abutment box lies on the kit's abutment grid} -body {
+    set g [ft::U [dict get [ft::Kit test] abut_grid]]
+    set off {}
+    foreach f [lsort [glob [file join $root kits sky130A leaf *.mag]]] {
+        foreach v [ft::LeafBox test [file rootname [file tail $f]]] {
+            if {$v % $g != 0} { lappend off [file tail $f]; break }
+        }
+    }
+    set off
+} -result {}
+
 test sky130A.leaf.labels {every leaf labels its terminal on metal} -body {
     set out {}
     foreach f [lsort [glob [file join $root kits sky130A leaf *.mag]]] {
