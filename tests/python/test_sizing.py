@@ -204,3 +204,33 @@ def same(a, b, path="$"):
         return True
     assert a == b, f"{path}: {a!r} != {b!r}"
     return True
+
+
+def test_offset_coefficient_against_monte_carlo(lut, tmp_path):
+    """size.py's offset of a pair of 4-finger nfets (W 24 um, L 1 um) at the input pair's current
+    density, against a second simulation: 100 fixed-seed mismatch pairs of separate fingers on
+    the kit's tt_mm models. Within 15% (100 pairs read sigma within about 7%)."""
+    s = size.size(lut, size.BUDGET)["pair"]
+    per_finger = s["id"] / s["fingers"]
+    nf, pairs = 4, 100
+    coef = size.pelgrom_coefficients(lut)[size.N]
+    o = size.op_point(lut, size.N, "tt_27", 1.0, per_finger / 6.0, 1.0, 0.0)
+    expect = size.sigma_dvgs(coef, o["gm"] / o["id"], 6.0 * nf * 1.0)
+    lib = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    lines = ["* offset of pairs of 4 fingers", f".lib {lib} tt_mm", ".option seed=5151"]
+    for p in range(pairs):
+        for side in "ab":
+            lines.append(f"I{p}{side} 0 g{p}{side} {per_finger * nf:.6e}")
+            lines += [f"X{p}{side}{f} g{p}{side} g{p}{side} 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=6 L=1"
+                      for f in range(nf)]
+    lines += [".control", "op"]
+    lines += [f"let d{p} = v(g{p}a) - v(g{p}b)\necho D $&d{p}" for p in range(pairs)]
+    lines += [".endc", ".end"]
+    deck = tmp_path / "mc.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    r = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
+                       timeout=600)
+    d = np.array([float(x) for x in re.findall(r"^D (\S+)$", r.stdout, re.M)])
+    assert len(d) == pairs, r.stdout[-2000:]
+    assert np.std(d, ddof=1) == pytest.approx(expect, rel=0.15)

@@ -350,28 +350,36 @@ def evaluate(lut, sizes, budget, corner, rz_nom):
     return results, ops
 
 
-def offset(lut, sizes, budget):
-    """3 sigma of the input offset at tt from the Pelgrom coefficients in the table."""
-    pel = lut.meta["pelgrom"]
+def pelgrom_coefficients(lut):
+    """{device: (A_VT in V um, A_beta in um)} from the table's Monte Carlo runs: the larger A_VT
+    of the two areas, and the current-factor term from the two densities on the same devices."""
     coef = {}
-    for dev, v in pel.items():
+    for dev, v in lut.meta["pelgrom"].items():
         runs = v["runs"]
         avt = max(r["avt_mv_um"] for r in runs)
-        a = [r for r in runs if r["gm_id"] == 15.0 and r["w"] * r["l"] == runs[0]["w"] * runs[0]["l"]][0]
         b = [r for r in runs if r["gm_id"] != 15.0][0]
         # sigma(dVgs)^2 = sigma(dVth)^2 + (sigma(dbeta/beta)/(gm/ID))^2 on the same devices.
         d2 = max(b["sigma_dvgs_mv"] ** 2 - b["sigma_dvth_mv"] ** 2, 0.0)
-        abeta = math.sqrt(d2) * 1e-3 * b["gm_id"] * math.sqrt(b["w"] * b["l"])   # 1 * um
+        abeta = math.sqrt(d2) * 1e-3 * b["gm_id"] * math.sqrt(b["w"] * b["l"])
         coef[dev] = (avt * 1e-3, abeta)
+    return coef
+
+
+def sigma_dvgs(coef, gmid, area):
+    """sigma of the gate-voltage difference (V) of a pair of AREA um2 a side at GMID."""
+    avt, abeta = coef
+    return math.sqrt(avt ** 2 + (abeta / gmid) ** 2) / math.sqrt(area)
+
+
+def offset(lut, sizes, budget):
+    """3 sigma of the input offset at tt from the Pelgrom coefficients in the table."""
+    coef = pelgrom_coefficients(lut)
     ops = device_ops(lut, sizes, {"process": "tt", "temp": 27, "vdd": 3.3})
     gm1 = ops["pair"].gm
     terms = {}
     for role in ("pair", "fold", "sink"):
         s = sizes[role]
-        avt, abeta = coef[s["dev"]]
-        area = s["W"] * s["L"]
-        gmid = ops[role].gmid
-        sv = math.sqrt(avt ** 2 + (abeta / gmid) ** 2) / math.sqrt(area)   # V, dVgs of the pair
+        sv = sigma_dvgs(coef[s["dev"]], ops[role].gmid, s["W"] * s["L"])
         ref = 1.0 if role == "pair" else ops[role].gm / gm1
         terms[role] = sv * ref
     sigma = math.sqrt(sum(v ** 2 for v in terms.values()))
