@@ -86,7 +86,12 @@ proc ft::kit {args} {
     }
     if {[tech name] ne [dict get $rec tech]} {
         set got [tech name]
-        error "ft::kit: $techfile loaded as '$got', not '[dict get $rec tech]' (tech was '$before')"
+        # Put the tech that was loaded back, so that a failed switch leaves nothing changed:
+        # the earlier kit's tech file, or Magic's own tech of that name.
+        set back [expr {[dict exists $kit name] ? [lindex [KitFiles [dict get $kit name]] 0] : $before}]
+        catch {tech load $back -noprompt}
+        error "ft::kit: $techfile loaded as '$got', not '[dict get $rec tech]';\
+               tech '[tech name]' is loaded again"
     }
     scalegrid {*}[dict get $rec scalegrid]
     snap internal
