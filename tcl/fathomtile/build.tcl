@@ -92,6 +92,22 @@ proc ft::Usage {command table} {
     return [join [list $line {*}$rows] \n]
 }
 
+# ft::help: every public command with its usage line and options, from each option table.
+proc ft::help {} {
+    variable pair_options
+    variable mirror_options
+    variable ring_options
+    variable caparray_options
+    variable resarray_options
+    set parts [list "usage: ft::kit NAME\n    NAME      required  the kit: sky130A or ihp-sg13g2"]
+    foreach {command table} [list ft::pair $pair_options ft::mirror $mirror_options \
+            ft::guardring $ring_options ft::caparray $caparray_options ft::resarray $resarray_options] {
+        lappend parts [Usage $command $table]
+    }
+    lappend parts [CheckUsage] "usage: ft::help"
+    return [join $parts \n\n]
+}
+
 # The singular of a kit record's key, for messages.
 proc ft::Noun {key} {
     return [string map {devices device taps tap units unit resistors resistor} $key]
@@ -109,6 +125,13 @@ proc ft::CellName {command table arguments} {
 # ARGUMENTS (option value ...) against TABLE: a dict of every option and its value, numbers
 # and sizes in their decimal form. Every bad or missing option is an error.
 proc ft::Options {command table kit arguments} {
+    # leaves that each kind of kit entry needs, as the messages name them
+    set leaf_names {
+        devices   {<stem>_w<W>_l<L>_finger, _dummy and _end, and its tap's strip and ring leaves}
+        taps      {tap_<tap>_strip, ring_<tap>_corner, ring_<tap>_edge_h and ring_<tap>_edge_v}
+        units     {<unit>_unit and <unit>_unit_dummy}
+        resistors {<stem>_w<W>_seg and <stem>_w<W>_seg_dummy}
+    }
     set given {}
     set count [llength $arguments]
     for {set i 0} {$i < $count} {incr i 2} {
@@ -179,7 +202,9 @@ proc ft::Options {command table kit arguments} {
                 set key [lindex $allowed 1]
                 set names [dict keys [dict get $kit $key]]
                 if {![llength $names]} {
-                    error "$command: unknown [Noun $key] '$value': kit [dict get $kit name] has no $key yet"
+                    error "$command: unknown [Noun $key] '$value': kit [dict get $kit name] has no $key yet;\
+                           add the [Noun $key] to [dict get $kit file] and draw its leaves\
+                           [dict get $leaf_names $key] in [dict get $kit leafdir]"
                 }
                 if {$value ni $names} {
                     error "$command: unknown [Noun $key] '$value' in kit [dict get $kit name];\

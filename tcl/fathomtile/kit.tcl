@@ -5,7 +5,9 @@ namespace eval ft {
     variable kit {}
     # Leaves that passed their check in this process: name -> {file kind box}, box in internal units.
     variable checked {}
-    namespace export kit pair mirror guardring caparray resarray
+    # Every public command but help, which Magic has in the global namespace already, so that
+    # `namespace import ft::*` works; ft::help is called by its full name.
+    namespace export kit pair mirror guardring caparray resarray check
 
     # KIT RECORD SCHEMA
     # Every variable of kit.tcl and every key of its records, with what its value must be:

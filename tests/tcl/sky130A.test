@@ -75,6 +75,29 @@ test sky130A.kit.nokit_before {ft::pair before any kit fails and asks for ft::ki
     set ::ft::kit $saved
 } -result {1 1 0}
 
+test sky130A.kit.export {namespace import ft::* brings every public command but help, and keeps Magic's own help} -body {
+    set before [namespace origin ::help]
+    namespace import ft::*
+    set imported [lmap c {kit pair mirror guardring caparray resarray check} {
+        expr {[namespace origin $c] eq "::ft::$c"}
+    }]
+    list $imported [expr {[namespace origin ::help] eq $before && $before ne "::ft::help"}]
+} -cleanup {
+    foreach c {kit pair mirror guardring caparray resarray check} { namespace forget ::ft::$c }
+} -result {{1 1 1 1 1 1 1} 1}
+
+test sky130A.kit.help {ft::help gives the usage line and the options of every command, from its option table} -body {
+    set text [ft::help]
+    list [regexp {usage: ft::kit NAME} $text] \
+        [regexp {usage: ft::pair NAME -dev device -w um -l um -fingers 1\.\.1024 -pattern pattern \?-dummies 0\.\.8\?} $text] \
+        [regexp {usage: ft::mirror NAME -dev device -w um -l um -ratio ratio} $text] \
+        [regexp {usage: ft::guardring NAME -tap tap} $text] \
+        [regexp {usage: ft::caparray NAME -unit unit} $text] \
+        [regexp {usage: ft::resarray NAME -dev resistor} $text] \
+        [regexp {usage: ft::check CELL \?-tol um\? \?-strict\?} $text] \
+        [regexp {\n    -fingers  required  gate fingers of each device} $text]
+} -result {1 1 1 1 1 1 1 1}
+
 test sky130A.kit.load {ft::kit sky130A loads the tech and the record} -body {
     list [ft::kit sky130A] [tech name] [dict get [ft::Kit test] name]
 } -result {sky130A sky130A sky130A}
