@@ -1,9 +1,10 @@
 Design review table
 ===================
 
-The plan of fathom-tile went through three rounds of design review: ordinary operation (O),
+The plan of fathom-tile went through four rounds of design review: ordinary operation (O),
 limits and mode changes (L) and budgets (B) on the first plan, the first primitives and the
-sizing read and simulated (S), and the plan changes with the next six work items (T). The
+sizing read and simulated (S), the plan changes with the next six work items (T), and place,
+route, write, extraction and the repairs of the third round (R). The
 project's own second review of the plan adds case 1. Each row below gives the failing case as
 the review states it (its figures are the review's own), our severity, the fix now in the
 architecture (its section in parentheses) or the reason there is none, and the test or run that
@@ -298,3 +299,70 @@ first-day failure, and low for style or speed.
        already ties every ring to the primitive's strip, and the gallery ring is tied.
      - check.tie.untied_pair (pair_abba) and the same case on both mirrors: every metal and
        local-interconnect path from the ring cut in the clearance fails with ring untied.
+   * - R1. Binding devices by "name, then ``_``" fails on amp_fc2. ``ld`` (2:3:2) also takes
+       the 40 fingers of XMld_out (ld_out is its own primitive), so four groups meet three
+       devices and nothing is routed. The ten single devices (pcas_a ... cbn_replica) are
+       named exactly like their primitive and bind to nothing, and xschem writes
+       XMinp_a[31] and XCc[46].
+     - high
+     - A device's base name is its name without the SPICE letter and the bus index, compared
+       without case, and the longest placed name that equals it or is followed by ``_`` wins.
+       Every differing primitive is named (5).
+     - Not built yet (``unbuilt/tiler:route``). The work item of ``ft::route`` brings a
+       tcltest that binds every primitive of sizes_sky130.json against the amplifier's
+       netlist, ld and ld_out both present, and expects every device bound.
+   * - R2. Every mirror port sits on the left edge (sink 2:2 has sa and sb both at x 0, fold's
+       d2 and d3 both leave left, the pair's db is on the right), and no block can be
+       mirrored, so fa/fb and sa/sb cannot come within 5% in length without a meander a
+       block wide.
+     - medium
+     - Ports are labelled at both ends of their straps and the router takes the end facing
+       the partner. ``ft::place -mirror`` flips a block. Matched nets are judged by their
+       extracted R and C against limits from the offset and PM budgets (5).
+     - Not built yet (``unbuilt/tiler:place`` and ``unbuilt/tiler:route``). The work item of
+       ``ft::place`` labels both ends and tests ``-mirror``. The amplifier's layout item gives
+       each matched pair's R and C difference against its limit in doc/layout_amp_fc2.md.
+   * - R3. ``-w 6 -ratio 1 -dummies 1`` gives the columns s s d1 s. The right dummy's gate is on
+       d1 and its far side on s, a second diode beside the bias diode, which halves every
+       mirrored current. LVS, ``dummies`` and ``ports`` fail.
+     - high
+     - At an end whose last column is a drain, the dummies are strapped to the drain (4).
+     - Not built yet. The work item of the amplifier's remaining leaves builds ``-ratio 1``,
+       ``-ratio 3`` and ``-ratio 5`` with one and two dummies and compares the extracted
+       devices with the call. The ports rule of ``ft::check`` fails such a dummy today
+       (see the ports row below).
+   * - R4. The budget aimed at 30 minutes on 8 cores. "rc" made pair_abba's run 6.7 times
+       slower (0.33 s to 0.61 s wall, 469 R). At that rate both amplifiers take about 910 s
+       on 8 cores and more than 60 minutes on 2.
+     - medium
+     - The limit is 60 minutes on 2 cores, measured with taskset at each phase, and the
+       amplifier's run at most 5 minutes a kit on 8 cores. The levers are shorter benches, one
+       AC run, and signoff's ``extracted`` setting (9).
+     - Not built yet (the amplifier's layout). doc/ci-times.md keeps each measured run. The
+       work item of the amplifier after extraction runs ``.ci/run`` under
+       ``taskset -c 0,1`` and times the "rc" and "c" extractions at tt.
+   * - R5. A 0.3 um metal3 trunk 0.3 um below cc4 gives capm.11 (unrelated metal3 1.34 um from
+       a plate, 0.66 um outside the array) and met3.3d (0.4 um from wide metal3) in Magic's
+       DRC. The array's ports are on metal3 and metal4, not metal2.
+     - medium
+     - kit.tcl gives the unit's keep-outs and the wide-metal spacings. The router blocks the
+       grown array box and connects the array's ports on their own layers (5).
+     - Not built yet (``unbuilt/tiler:route``). The routed example of the user's nine lines
+       in gallery_sky130 (cc4 beside the routing) is held to signoff's DRC.
+   * - R6. The planned Rz correction used the model card's tc1 (0.78 at 125 C), but the kit's
+       own library already applies a smaller coefficient (978.8, 891.1 and 781.5 ohm at -40,
+       27 and 125 C, a factor of 0.877), while signoff's combined models apply none (889.0,
+       891.1 and 877.3 ohm). A hand factor would overstate the loss, and would be applied
+       twice under the kit's library.
+     - high
+     - pm_rztc scales Rz by R(kit library)/R(signoff's models), both simulated at the
+       corner (6).
+     - Not built yet (``amp_fc2_sky130:spec:pm_rztc``). The work item of the amplifier at its
+       hardest points brings the command bench and a pytest that compares the ratio at -40,
+       27 and 125 C with a plain resistor of the card's values.
+   * - R7. The nine-line test expected a failure naming ld, but inp (8 against 32 fingers), cc
+       (4 against 47 units) and rz (6 in series against 2 in parallel) differ too.
+     - low
+     - The error names every differing primitive (5).
+     - Not built yet (``unbuilt/tiler:route``). The work item of ``ft::route`` runs the nine
+       lines against the amplifier's netlist and expects an error naming inp, ld, cc and rz.
