@@ -329,8 +329,7 @@ first-day failure, and low for style or speed.
      - At an end whose last column is a drain, the dummies are strapped to the drain (4).
      - Not built yet. The work item of the amplifier's remaining leaves builds ``-ratio 1``,
        ``-ratio 3`` and ``-ratio 5`` with one and two dummies and compares the extracted
-       devices with the call. The ports rule of ``ft::check`` fails such a dummy today
-       (see the ports row below).
+       devices with the call.
    * - R4. The budget aimed at 30 minutes on 8 cores. "rc" made pair_abba's run 6.7 times
        slower (0.33 s to 0.61 s wall, 469 R). At that rate both amplifiers take about 910 s
        on 8 cores and more than 60 minutes on 2.
