@@ -2,7 +2,7 @@ namespace eval ft {
     # option     default   allowed          meaning
     variable mirror_options {
         -dev     {required {kit devices}  {the device, by its name in the kit record}}
-        -w       {required size           {width of one unit, um: two fingers of W/2, or four of W/4 where units split}}
+        -w       {required size           {width of one unit of the ratio, um (device i is Ri x W wide): two fingers of W/2, or four of W/4 where units split}}
         -l       {required size           {gate length, um, a length with drawn leaves}}
         -ratio   {required ratio          {units of each device joined by ':', 1 to 8 devices (1:1:2)}}
         -dummies {1        {count 0 8}    {dummy fingers at each end of the row}}

@@ -2,7 +2,7 @@ namespace eval ft {
     # option     default   allowed          meaning
     variable pair_options {
         -dev     {required {kit devices}  {the device, by its name in the kit record}}
-        -w       {required size           {gate width of one finger, um, a width with drawn leaves}}
+        -w       {required size           {gate width of one finger, um (a device is W x fingers wide), a width with drawn leaves}}
         -l       {required size           {gate length, um, a length with drawn leaves}}
         -fingers {required {count 1 1024} {gate fingers of each device}}
         -pattern {required pattern        {rows of A and B units separated by /, top row first}}

@@ -64,7 +64,7 @@ drawn. The usage message (`ft::pair` alone) is made from the same table.
 | option | default | allowed | meaning |
 |---|---|---|---|
 | -dev | required | a device of the kit record | the device |
-| -w | required | a positive decimal number that names a drawn leaf exactly | gate width of one finger, um |
+| -w | required | a positive decimal number that names a drawn leaf exactly | gate width of one finger, um, so that each device is W x N wide (`-w 6 -fingers 8` is 48 um) |
 | -l | required | a positive decimal number that names a drawn leaf exactly | gate length, um |
 | -fingers | required | a whole number from 1 to 1024 | gate fingers of each device |
 | -pattern | required | rows of A and B separated by `/`, see below | the tile, top row first |
@@ -144,7 +144,7 @@ given twice, a missing option or value, whole numbers in decimal, sizes as exact
 | option | default | allowed | meaning |
 |---|---|---|---|
 | -dev | required | a device of the kit record | the device |
-| -w | required | a positive decimal number whose finger leaf (W/2, or W/4 where the units split) is drawn | width of one unit, um |
+| -w | required | a positive decimal number whose finger leaf (W/2, or W/4 where the units split) is drawn | width of one unit of the ratio, um, so that device i is Ri x W wide (`-w 4 -ratio 1:1:2` is 4, 4 and 8 um), never the width of a finger |
 | -l | required | a positive decimal number that names a drawn leaf exactly | gate length, um |
 | -ratio | required | 1 to 8 whole numbers of at least 1, joined by `:` | the units of each device |
 | -dummies | 1 | a whole number from 0 to 8 | dummy fingers at each end of the row |
@@ -1033,3 +1033,21 @@ which made tiling quadratic in the finger count. The pair and ring of 1024 finge
 than the count, because getcell and paint both update the parent's bounding box over all its
 instances. Measured the same day by placing 8000 tap strips into one cell, a getcell took 35 us
 into the empty cell and 800 us into the cell of 8000 instances.
+
+## Adding a primitive
+
+A new primitive touches these places today. The list is kept here so that none is forgotten;
+each is small.
+
+| place | what it gets |
+|---|---|
+| tcl/fathomtile/NAME.tcl | the option table, the command (options read, leaves checked, then `Build`), the drawing routine, and the reader that ft::check calls for its kind |
+| tcl/fathomtile/pkgIndex.tcl | the file in the list that the package sources |
+| tcl/fathomtile/kit.tcl | the command in `namespace export`, and the schema of any new record of kit.tcl |
+| tcl/fathomtile/build.tcl | the command and its option table in `ft::help` |
+| tcl/fathomtile/check.tcl | the kind in `check_kinds` and the call of its reader |
+| kits/<kit>/kit.tcl and kits/<kit>/leaf/ | the record of the new leaves and the leaves themselves, drawn in Magic |
+| tests/cases/golden/record.tcl | the gallery cell's build lines, and its record written by tests/cases/golden/write.tcl |
+| tests/tcl/NAME.test | its own tcltest suite: options, bad input, geometry, extracted devices against the call |
+| designs/gallery/gallery_sky130.tcl | a gallery cell built by the user's line, with its schematic netlist in designs/gallery/ |
+| signoff/gallery_sky130.toml | the cell in `cells`, with a bench and a row where the primitive has a figure of its own; CI runs `make check-layout` on every listed cell |
