@@ -45,6 +45,34 @@ set mos {
         strap_w 0.5
         device_layer mvpmos contact_layer mvpdiffc well_layer nwell
     }
+    nfet_g5v0d10v5_w6_l0p5 {
+        pitch 1.1 end 0.6 ybox {-2.7 8.4}
+        sd_x 0.3 g_x 0.85
+        sd_straps {-0.65 -1.45 -2.25} g_straps {7.15 7.95}
+        strap_w 0.5
+        device_layer mvnmos contact_layer mvndiffc
+    }
+    nfet_g5v0d10v5_w6_l4 {
+        pitch 4.6 end 0.6 ybox {-2.7 8.4}
+        sd_x 0.3 g_x 2.6
+        sd_straps {-0.65 -1.45 -2.25} g_straps {7.15 7.95}
+        strap_w 0.5
+        device_layer mvnmos contact_layer mvndiffc
+    }
+    pfet_g5v0d10v5_w6_l1 {
+        pitch 1.6 end 0.6 ybox {-2.7 8.4}
+        sd_x 0.3 g_x 1.1
+        sd_straps {-0.65 -1.45 -2.25} g_straps {7.15 7.95}
+        strap_w 0.5
+        device_layer mvpmos contact_layer mvpdiffc well_layer nwell
+    }
+    pfet_g5v0d10v5_w6_l4 {
+        pitch 4.6 end 0.6 ybox {-2.7 8.4}
+        sd_x 0.3 g_x 2.6
+        sd_straps {-0.65 -1.45 -2.25} g_straps {7.15 7.95}
+        strap_w 0.5
+        device_layer mvpmos contact_layer mvpdiffc well_layer nwell
+    }
 }
 
 # Metal and vias that the tiler lays (Magic type names) and their sizes.

@@ -179,9 +179,9 @@ foreach {name args pattern} {
     zero      {-dev pfet_g5v0d10v5 -w 4 -l 2 -ratio 0}                       {*ratio '0': device 1 has no units*}
     zeros     {-dev pfet_g5v0d10v5 -w 4 -l 2 -ratio 0:0:0}                   {*ratio '0:0:0': device 1 has no units*}
     zeroone   {-dev pfet_g5v0d10v5 -w 4 -l 2 -ratio 1:0:2}                   {*ratio '1:0:2': device 2 has no units*}
-    noleaf    {-dev pfet_g5v0d10v5 -w 4 -l 2 -ratio 1:2}                     {*needs the leaf pfet_g5v0d10v5_w2_l2_finger*draw */kits/sky130A/leaf/pfet_g5v0d10v5_w2_l2_finger.mag; leaves are drawn for pfet_g5v0d10v5 (W x L, um): 1 x 2}
+    noleaf    {-dev pfet_g5v0d10v5 -w 4 -l 2 -ratio 1:2}                     {*needs the leaf pfet_g5v0d10v5_w2_l2_finger*draw */kits/sky130A/leaf/pfet_g5v0d10v5_w2_l2_finger.mag; leaves are drawn for pfet_g5v0d10v5 (W x L, um): 1 x 2, 6 x 1, 6 x 4}
     splitleaf {-dev pfet_g5v0d10v5 -w 2 -l 2 -ratio 1:1}                     {*needs the leaf pfet_g5v0d10v5_w0p5_l2_finger: its units split*draw */pfet_g5v0d10v5_w0p5_l2_finger.mag*}
-    length    {-dev nfet_g5v0d10v5 -w 12 -l 3 -ratio 1:8}                    {*needs the leaf nfet_g5v0d10v5_w6_l3_finger*(W x L, um): 6 x 1, 6 x 2}
+    length    {-dev nfet_g5v0d10v5 -w 12 -l 3 -ratio 1:8}                    {*needs the leaf nfet_g5v0d10v5_w6_l3_finger*(W x L, um): 6 x 0.5, 6 x 1, 6 x 2, 6 x 4}
     twice     {-dev pfet_g5v0d10v5 -w 4 -l 2 -ratio 1:1:2 -ratio 1:2}        {*option -ratio is given twice (1:1:2 and 1:2)}
     missing   {-dev pfet_g5v0d10v5 -w 4 -l 2}                                {*option -ratio is missing; required: -dev, -w, -l, -ratio}
     novalue   {-dev pfet_g5v0d10v5 -w 4 -l 2 -ratio}                         {*option -ratio has no value}

@@ -280,7 +280,7 @@ foreach {name w l} {
     } -body {
         set before [cells]
         list [catch {ft::pair size_$name -dev nfet_g5v0d10v5 -w $w -l $l -fingers 8 -pattern ABBA/BAAB} msg] \
-            [string match "*no leaf nfet_g5v0d10v5_w*_finger*" $msg] [string match "*drawn for nfet_g5v0d10v5 (W x L, um): 6 x 1*" $msg] \
+            [string match "*no leaf nfet_g5v0d10v5_w*_finger*" $msg] [string match "*drawn for nfet_g5v0d10v5 (W x L, um): 6 x 0.5, 6 x 1, 6 x 2, 6 x 4" $msg] \
             [expr {[cells] eq $before}]
     } -result {1 1 1 1}
 }

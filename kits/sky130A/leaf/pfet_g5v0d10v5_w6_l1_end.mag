@@ -1,0 +1,28 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1797811200
+<< nwell >>
+rect 0 -540 120 1680
+<< mvpdiff >>
+rect 0 0 120 20
+rect 0 20 43 1180
+rect 77 20 120 1180
+rect 0 1180 120 1200
+<< mvpdiffc >>
+rect 43 20 77 1180
+<< locali >>
+rect 43 4 77 20
+rect 43 1180 77 1196
+<< viali >>
+rect 43 20 77 1180
+<< metal1 >>
+rect 31 -500 89 20
+rect 31 20 43 1180
+rect 77 20 89 1180
+rect 31 1180 89 1192
+<< labels >>
+rlabel metal1 31 -500 89 -460 0 s
+<< properties >>
+string FIXED_BBOX 0 -540 120 1680
+<< end >>
