@@ -10,7 +10,8 @@ What is built now, on sky130A:
   options strictly, and `ft::check`, which reads a finished layout back (centroids, dummies,
   ring closure, ring and strip ties; `make check-layout KIT=sky130A CELL=pair_abba`)
   (doc/tiler.md);
-- hand-drawn leaves for nfet_g5v0d10v5 (W 6 um, L 1 and 2 um), pfet_g5v0d10v5 (W 1 um, L 2 um),
+- hand-drawn leaves for nfet_g5v0d10v5 (W 6 um, L 0.5, 1, 2 and 4 um), pfet_g5v0d10v5 (W 1 um,
+  L 2 um, and W 6 um, L 1 and 4 um),
   the psub and n-well strips and rings, a cap_mim_m3_1 unit and a res_xhigh_po segment;
 - the gallery cells `pair_abba`, `mirror_112`, `mirror_tail`, `cc4`, `rz6`, `cc_amp` and
   `rz_amp`, signed off (DRC, LVS, extraction, the pair's layout offset, the mirrors' ratio

@@ -61,8 +61,8 @@ the tiler"). Cc is 47 units of cap_mim_m3_1 of 9.64 x 9.64 um (9.01 pF by the mo
 Rz two res_xhigh_po segments of W 1, L 0.825 um in parallel (891 ohm), as ft::caparray and
 ft::resarray build them; Rz was chosen as 2.2/gm11 at tt. Supply current 520 uA: the 10 uA
 reference, 150 uA of bias branches (the schematic's), 2 x 80 uA in the folding sources and 200 uA
-in the second stage. Leaves not drawn yet are listed in sizes_sky130.json; drawing
-them is part of the layout of amp_fc2 (row unbuilt/kit:sky130).
+in the second stage. The leaves of every family in the table are drawn on sky130A
+(leaves_drawn in sizes_sky130.json).
 
 ## Process corners of the kit
 

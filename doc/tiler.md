@@ -965,6 +965,10 @@ generator made any of them; the test sky130A.leaf.original reads every file for 
 | nfet_g5v0d10v5_w6_l1_end | 0.6 x 11.1 | the contact column that closes a row |
 | nfet_g5v0d10v5_w6_l2_finger, _dummy, _end | 2.6 x 11.1, 2.6 x 11.1, 0.6 x 11.1 | drawn as the leaves of L 1 um, with a gate of L 2 um and the gate contact and stub centred on it at x 1.6 um |
 | pfet_g5v0d10v5_w1_l2_finger, _dummy, _end | 2.6 x 6.1, 2.6 x 6.1, 0.6 x 6.1 | the same column and gate of L 2 um over W 1 um in mvpdiff and mvpmos, the source/drain stub down to 2.5 um below the diffusion and the gate stub up to 3.2 um, nwell over the whole box |
+| nfet_g5v0d10v5_w6_l0p5_finger, _dummy, _end | 1.1 x 11.1, 1.1 x 11.1, 0.6 x 11.1 | drawn as the leaves of L 1 um, with a gate of L 0.5 um, a gate contact 0.3 um wide and the stub centred on the gate at x 0.85 um |
+| nfet_g5v0d10v5_w6_l4_finger, _dummy, _end | 4.6 x 11.1, 4.6 x 11.1, 0.6 x 11.1 | drawn as the leaves of L 2 um, with a gate of L 4 um and the gate contact and stub centred on it at x 2.6 um |
+| pfet_g5v0d10v5_w6_l1_finger, _dummy, _end | 1.6 x 11.1, 1.6 x 11.1, 0.6 x 11.1 | the nfet leaves of W 6 um, L 1 um in mvpdiff and mvpmos, nwell over the whole box |
+| pfet_g5v0d10v5_w6_l4_finger, _dummy, _end | 4.6 x 11.1, 4.6 x 11.1, 0.6 x 11.1 | the nfet leaves of W 6 um, L 4 um in mvpdiff and mvpmos, nwell over the whole box |
 | tap_psub_strip | 0.5 x 0.6 | a piece of the psub tap strip: mvpsd, one contact, li, mcon, metal1 |
 | ring_psub_edge_h, ring_psub_edge_v, ring_psub_corner | 0.5 x 0.6, 0.6 x 0.5, 0.6 x 0.6 | pieces of the psub ring, drawn as the strip |
 | tap_nwell_strip, ring_nwell_edge_h | 0.5 x 1.3 | a piece of the n-well tap strip or ring: a band of mvnsd 0.6 um wide in the middle, one contact, li, mcon and metal1 over the whole box, nwell over the whole box |
@@ -980,6 +984,10 @@ diffusion past the gate 0.6 um (poly.7: 0.25 um), poly past the diffusion 0.2 um
 the whole row and ring. The end leaf is one more than architecture section 3 lists: with the
 contact column on one side of each finger, a row of n gates needs n + 1 columns, and the dummy
 cannot close the row because its far side is the next dummy's column.
+
+The pitch of a W 6 um family is its L plus the 0.6 um of the contact column. The pfet families of
+W 6 um keep the nfet's row box, since the well over that box already reaches 2.7 um below and
+2.4 um above the diffusion (diff/tap.17 asks 0.33 um).
 
 The n-well leaves are 1.3 um wide because the well must overlap a thick-oxide n-tap by 0.33 um
 (diff/tap.19) on both sides of the ring, and an edge leaf is placed unturned on both sides. The
