@@ -117,4 +117,68 @@ test mirror_bench.tail.garbled {with a schematic that defines no mirror_tail the
         [string match "ngspice printed no number for ratio_err_d2_pct*" $msg]
 } -result {1 1}
 
+# AMP_NB AND AMP_FOLD
+# The amplifier's bias mirror (2:16:8:6:4:6, nfet) and folding sources (8:16:16, pfet), as the
+# gallery builds them from sizes_sky130.json; their fingers are 6 um wide.
+
+set figures_nb {ratio_err_d2_pct ratio_err_d3_pct ratio_err_d4_pct ratio_err_d5_pct ratio_err_d6_pct abs_ratio_err_pct}
+set figures_fold {ratio_err_d2_pct ratio_err_d3_pct abs_ratio_err_pct}
+
+test mirror_bench.nb.zero {on the schematic amp_nb has no ratio error (under 1e-6 %) at 10 uA} -body {
+    set v [runmirror amp_nb {} $figures_nb]
+    expr {abs([dict get $v abs_ratio_err_pct]) < 1e-6 && abs([dict get $v diode_ua] - 10) < 1e-6}
+} -result 1
+
+test mirror_bench.nb.d4 {d4 made 1 % wider reads about +1 % at d4 only} -body {
+    set v [runmirror amp_nb [widen X4 6.06] $figures_nb]
+    list [near [dict get $v ratio_err_d4_pct] 1.0] \
+        [expr {abs([dict get $v ratio_err_d2_pct]) < 1e-6 && abs([dict get $v ratio_err_d6_pct]) < 1e-6}] \
+        [expr {[dict get $v abs_ratio_err_pct] == [dict get $v ratio_err_d4_pct]}]
+} -result {1 1 1}
+
+test mirror_bench.nb.worst_d2 {d2 2 % and d6 1 % wider: the largest is d2's} -body {
+    set v [runmirror amp_nb [concat [widen X2 6.12] [widen X6 6.06]] $figures_nb]
+    list [near [dict get $v abs_ratio_err_pct] 2.0] [expr {[dict get $v abs_ratio_err_pct] == [dict get $v ratio_err_d2_pct]}]
+} -result {1 1}
+
+test mirror_bench.nb.worst_d6 {d2 1 % and d6 2 % wider: the largest is d6's} -body {
+    set v [runmirror amp_nb [concat [widen X2 6.06] [widen X6 6.12]] $figures_nb]
+    list [near [dict get $v abs_ratio_err_pct] 2.0] [expr {[dict get $v abs_ratio_err_pct] == [dict get $v ratio_err_d6_pct]}]
+} -result {1 1}
+
+test mirror_bench.nb.diode {the diode made 1 % wider reads about -1 % at every output, read as positive} -body {
+    set v [runmirror amp_nb [widen X1 6.06] $figures_nb]
+    list [near [dict get $v ratio_err_d2_pct] -1.0] [near [dict get $v ratio_err_d5_pct] -1.0] \
+        [near [dict get $v abs_ratio_err_pct] 1.0]
+} -result {1 1 1}
+
+test mirror_bench.nb.garbled {with a schematic that defines no amp_nb the bench gives no figure: an error} -body {
+    list [catch {runmirror amp_nb {{^\.subckt amp_nb} {.subckt other}} $figures_nb} msg] \
+        [string match "ngspice printed no number for ratio_err_d2_pct*" $msg]
+} -result {1 1}
+
+test mirror_bench.fold.zero {on the schematic amp_fold has no ratio error (under 1e-6 %) at 40 uA} -body {
+    set v [runmirror amp_fold {} $figures_fold]
+    expr {abs([dict get $v abs_ratio_err_pct]) < 1e-6 && abs([dict get $v diode_ua] - 40) < 1e-6}
+} -result 1
+
+# The kit's pfet of W 6, L 4 carries about 0.89 % more current for 1 % more width (its
+# width-dependent terms), so 2 % wider reads between 1.6 and 2 %.
+test mirror_bench.fold.worst_d2 {d2 2 % and d3 1 % wider: the largest is d2's} -body {
+    set v [runmirror amp_fold [concat [widen X2 6.12] [widen X3 6.06]] $figures_fold]
+    set worst [dict get $v abs_ratio_err_pct]
+    list [expr {$worst >= 1.6 && $worst <= 2.0}] [expr {$worst == [dict get $v ratio_err_d2_pct]}]
+} -result {1 1}
+
+test mirror_bench.fold.worst_d3 {d2 1 % and d3 2 % wider: the largest is d3's} -body {
+    set v [runmirror amp_fold [concat [widen X2 6.06] [widen X3 6.12]] $figures_fold]
+    set worst [dict get $v abs_ratio_err_pct]
+    list [expr {$worst >= 1.6 && $worst <= 2.0}] [expr {$worst == [dict get $v ratio_err_d3_pct]}]
+} -result {1 1}
+
+test mirror_bench.fold.garbled {with a schematic that defines no amp_fold the bench gives no figure: an error} -body {
+    list [catch {runmirror amp_fold {{^\.subckt amp_fold} {.subckt other}} $figures_fold} msg] \
+        [string match "ngspice printed no number for ratio_err_d2_pct*" $msg]
+} -result {1 1}
+
 file delete -force [file join [tcltest::temporaryDirectory] mirror_bench]
