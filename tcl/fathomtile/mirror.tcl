@@ -56,7 +56,7 @@ proc ft::mirror {args} {
 
     set fingers [dict get $tiling fingers]
     Build ft::mirror $name {
-        DrawMirror $kit $family $tap [dict get $tiling order] $dummies [llength $fingers]
+        DrawMirror $kit $family $tap $tiling $dummies
         property ft_kind mirror
         property ft_ratio [join [ft::tile::ratio [dict get $options -ratio]] :]
         property ft_dummies $dummies
@@ -72,7 +72,8 @@ proc ft::mirror {args} {
 
 # Draws the mirror into the edit cell: one upright row over its source/drain channel, the tap
 # strip below the channel.
-proc ft::DrawMirror {kit family tap order dummies devices} {
+proc ft::DrawMirror {kit family tap tiling dummies} {
+    set devices [llength [dict get $tiling fingers]]
     set mos [dict get $kit mos $family]
     set route [dict get $kit route]
     set strip [dict get $kit taps $tap]
@@ -127,8 +128,13 @@ proc ft::DrawMirror {kit family tap order dummies devices} {
     set strip_y $strip_gap
     set origin [expr {$strip_height + 2 * $strip_gap + $extra - $row_y0}]
     set height [expr {$origin + $row_y1}]
-    set gates [ft::tile::mirror_gates $order $dummies]
-    set columns [ft::tile::mirror_columns $order $dummies]
+    if {[dict get $tiling single]} {
+        set gates [ft::tile::single_gates [dict get $tiling fingers] $dummies]
+        set columns [ft::tile::single_columns [dict get $tiling fingers] $dummies]
+    } else {
+        set gates [ft::tile::mirror_gates [dict get $tiling order] $dummies]
+        set columns [ft::tile::mirror_columns [dict get $tiling order] $dummies]
+    }
     set row_width [expr {[llength $gates] * $pitch + $end}]
     set row_x0 $margin
     set width [expr {$row_x0 + $row_width + $margin}]

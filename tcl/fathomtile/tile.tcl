@@ -109,6 +109,7 @@ namespace eval ft::tile {
 #   order     the device (1 to k) of each unit or half-unit along the row, left to right
 #   fingers   the gate fingers of each device
 #   leaf      the finger leaf's file
+#   single    1 for a ratio of one entry, which is tiled as plain fingers (ft::tile::single)
 # RATIO is the units of each device joined by ':' (1:1:2), WIDTH the width of one unit in um.
 # LEAF is a command prefix that is called with a finger width and returns the finger leaf's file.
 # A unit is two fingers of WIDTH/2 around its own drain. Whole units are kept when at most one
@@ -119,6 +120,9 @@ proc ft::tile::mirror {ratio width leaf} {
     variable mirror_fingers
     set counts [ratio $ratio]
     set unit [divide $width 1]
+    if {[llength $counts] == 1} {
+        return [single $ratio $unit $leaf]
+    }
 
     # split
     set odd 0
@@ -154,7 +158,53 @@ proc ft::tile::mirror {ratio width leaf} {
     set left [spread $half $pieces]
     set order [concat $left $middle [lreverse $left]]
     set fingers [lmap count $pieces {expr {2 * $count}}]
-    return [dict create split $split finger_w $finger_w order $order fingers $fingers leaf $file]
+    return [dict create split $split finger_w $finger_w order $order fingers $fingers leaf $file single 0]
+}
+
+# ft::tile::single COUNT WIDTH LEAF -> the tiling of one device of COUNT units of WIDTH um (a
+# ratio of one entry), as ft::tile::mirror gives it. A single device shares its drain with no
+# other, so it is plain fingers of the widest drawn leaf (LEAF answers a readable file) whose
+# width divides COUNT x WIDTH, any count, odd included. Its order is the device of each finger.
+proc ft::tile::single {count width leaf} {
+    variable mirror_fingers
+    set total [expr {$count * [thousandths $width]}]
+    # Past the bound the search goes on a little, so that a device that a drawn leaf would tile
+    # in too many fingers is told so.
+    for {set n 1} {$n <= 4 * $mirror_fingers} {incr n} {
+        if {$total % $n} continue
+        set finger_w [fromthousandths [expr {$total / $n}]]
+        set file [{*}$leaf $finger_w]
+        if {![file readable $file]} continue
+        if {$n > $mirror_fingers} {
+            error "ratio '$count' of W $width um takes $n fingers of $finger_w um, more than the\
+                   $mirror_fingers that one row holds"
+        }
+        return [dict create split 0 finger_w $finger_w order [lrepeat $n 1] fingers [list $n] \
+                    leaf $file single 1]
+    }
+    set file [{*}$leaf $width]
+    error "ratio '$count' of W $width um is one device of [fromthousandths $total] um, and no drawn\
+           finger leaf's width divides it into $mirror_fingers fingers or fewer; draw $file"
+}
+
+# ft::tile::thousandths NUMBER -> a positive decimal NUMBER in thousandths (6 -> 6000). The
+# kit's grid is 0.005 um, so a fourth decimal is an error.
+proc ft::tile::thousandths {number} {
+    if {![regexp {^([0-9]*)(?:\.([0-9]{0,3}))?$} $number -> whole fraction] || "$whole$fraction" eq ""} {
+        error "'$number' is not a positive decimal number of at most three decimals"
+    }
+    set whole [string trimleft $whole 0]
+    set fraction [string trimleft [string range "${fraction}000" 0 2] 0]
+    set value [expr {[if {$whole eq ""} {list 0} {set whole}] * 1000 + [if {$fraction eq ""} {list 0} {set fraction}]}]
+    if {$value <= 0} { error "'$number' is not a positive decimal number" }
+    return $value
+}
+
+# ft::tile::fromthousandths VALUE -> VALUE thousandths as decimal text in its shortest form.
+proc ft::tile::fromthousandths {value} {
+    set whole [expr {$value / 1000}]
+    set fraction [string trimright [format %03d [expr {$value % 1000}]] 0]
+    return [expr {$fraction eq "" ? $whole : "$whole.$fraction"}]
 }
 
 # ft::tile::ratio RATIO -> the unit count of each device. Every entry is a whole number in
@@ -245,6 +295,25 @@ proc ft::tile::mirror_columns {order dummies} {
         lappend columns d$device s
     }
     lappend columns {*}[lrepeat $dummies s]
+    return $columns
+}
+
+# ft::tile::single_gates FINGERS DUMMIES -> the device of each gate along the row of a single
+# device, 0 for a dummy.
+proc ft::tile::single_gates {fingers dummies} {
+    concat [lrepeat $dummies 0] [lrepeat $fingers 1] [lrepeat $dummies 0]
+}
+
+# ft::tile::single_columns FINGERS DUMMIES -> the net of each contact column along the row of a
+# single device: s and d1 in turn from s. An odd count ends on a drain column, so the dummies
+# at that end are strapped to d1: a dummy whose gate and far side sat on d1 and s would be a
+# live diode beside the device.
+proc ft::tile::single_columns {fingers dummies} {
+    set columns [lrepeat $dummies s]
+    for {set i 0} {$i <= $fingers} {incr i} {
+        lappend columns [expr {$i % 2 ? "d1" : "s"}]
+    }
+    lappend columns {*}[lrepeat $dummies [lindex $columns end]]
     return $columns
 }
 

@@ -190,7 +190,7 @@ foreach {name args pattern} {
     device    {-dev pfet_nokit -w 4 -l 2 -ratio 1:1:2}                       {*unknown device 'pfet_nokit'*known: nfet_g5v0d10v5, pfet_g5v0d10v5}
     dummies   {-dev pfet_g5v0d10v5 -w 4 -l 2 -ratio 1:1:2 -dummies 9}        {*-dummies must be a whole number from 0 to 8, not '9'}
     width     {-dev pfet_g5v0d10v5 -w 4um -l 2 -ratio 1:1:2}                 {*-w '4um' is not a positive size*}
-    fingers   {-dev pfet_g5v0d10v5 -w 2 -l 2 -ratio 1025}                    {*takes 2050 fingers, more than the 2048*}
+    fingers   {-dev pfet_g5v0d10v5 -w 2 -l 2 -ratio 1025}                    {*takes 2050 fingers of 1 um, more than the 2048*}
 } {
     test mirror.bad.$name "ft::mirror with bad input ($name) fails, says what is wrong and leaves no cell" -setup {
         ft::kit sky130A
@@ -399,6 +399,47 @@ test mirror.extract.none {a cell with no device is an error, never an empty list
     list [catch {devices extract_none} msg] $msg
 } -result {1 {no device extracted from extract_none}}
 
+# SINGLE DEVICES OF ANY FINGER COUNT
+# A ratio of one entry is plain fingers of W 6 here. With an odd count the row ends on a drain
+# column, and the dummies there are strapped to d1: every dummy finger then has all its
+# terminals on one net and LVS drops it, and only the device itself remains.
+
+foreach {ratio dummies} {1 1 1 2 3 1 3 2 5 1 5 2} {
+    test mirror.single.r${ratio}_d$dummies "-w 6 -ratio $ratio -dummies $dummies: one device of $ratio fingers of W 6 um, every dummy shorted" -setup {
+        ft::kit sky130A
+        home r${ratio}_d${dummies}_home
+        ft::mirror r${ratio}_d$dummies -dev nfet_g5v0d10v5 -w 6 -l 2 -ratio $ratio -dummies $dummies
+        ft::guardring r${ratio}_d$dummies -tap psub
+    } -body {
+        set found [devices r${ratio}_d$dummies]
+        set shorted [llength [lsearch -all -index 0 -exact $found ""]]
+        list [totals $found] $shorted [props r${ratio}_d$dummies {ft_fingers ft_finger_w}]
+    } -cleanup {
+        drop r${ratio}_d$dummies r${ratio}_d${dummies}_ring
+    } -result [list [list [list d1 g s b [expr {6 * $ratio}] 2]] [expr {2 * $dummies}] [list $ratio 6]]
+}
+
+test mirror.single.columns {-w 6 -ratio 1 -dummies 1 straps its columns s, s, d1, d1: the right dummy is on d1} -setup {
+    ft::kit sky130A
+    home columns_home
+    ft::mirror columns_one -dev nfet_g5v0d10v5 -w 6 -l 2 -ratio 1 -dummies 1
+} -body {
+    set found [devices columns_one]
+    lsort [lmap d $found {list [lindex $d 0] [lindex $d 1] [lindex $d 2]}]
+} -cleanup {
+    drop columns_one
+} -result {{d1 g s} {{} d1 d1} {{} s s}}
+
+test mirror.drc.single_odd {-w 6 -ratio 3 -dummies 2 in its psub ring: Magic full DRC clean} -setup {
+    ft::kit sky130A
+} -body {
+    ft::mirror v_single_odd -dev nfet_g5v0d10v5 -w 6 -l 2 -ratio 3 -dummies 2
+    ft::guardring v_single_odd -tap psub
+    drcfull v_single_odd
+} -cleanup {
+    drop v_single_odd v_single_odd_ring
+} -result {}
+
 # MAGIC FULL DRC
 
 foreach {name args tap} {
@@ -504,3 +545,20 @@ test mirror.ring.open {the same reading finds the ring open where one corner's t
 } -result 1
 
 file delete -force [file join [tcltest::temporaryDirectory] uses] [file join [tcltest::temporaryDirectory] extract]
+
+# SINGLE DEVICES THROUGH FT::CHECK
+# Last in the suite: Magic 8.3.629 crashed (a segmentation fault while loading the DRC style)
+# when its full DRC ran after ft::check in the same process.
+
+foreach {ratio dummies} {1 1 1 2 3 1 3 2 5 1 5 2} {
+    test mirror.single.check.r${ratio}_d$dummies "-w 6 -ratio $ratio -dummies $dummies in its psub ring: ft::check passes" -setup {
+        ft::kit sky130A
+        home check_r${ratio}_d${dummies}_home
+        ft::mirror check_r${ratio}_d$dummies -dev nfet_g5v0d10v5 -w 6 -l 2 -ratio $ratio -dummies $dummies
+        ft::guardring check_r${ratio}_d$dummies -tap psub
+    } -body {
+        ft::check check_r${ratio}_d$dummies
+    } -cleanup {
+        drop check_r${ratio}_d$dummies check_r${ratio}_d${dummies}_ring
+    } -result PASS
+}

@@ -94,10 +94,57 @@ test tile.mirror.18 {1:8 of W 12, the amplifier's tail: whole units of W 6, 2 an
         [centred [dict get $t order] 2 2.6]
 } -result {0 6 {2 2 2 2 1 2 2 2 2} {2 16} {12 96} 1}
 
-test tile.mirror.single {a ratio of one entry is one device, whole units} -body {
+test tile.mirror.single {a ratio of one entry is one device of plain fingers: 6 units of W 2 are 12 fingers of the W 1 leaf} -body {
     set t [pfet 6 2]
-    list [dict get $t split] [dict get $t order] [dict get $t fingers]
-} -result {0 {1 1 1 1 1 1} 12}
+    list [dict get $t split] [dict get $t order] [dict get $t fingers] [dict get $t finger_w] [dict get $t single]
+} -result {0 {1 1 1 1 1 1 1 1 1 1 1 1} 12 1 1}
+
+# The leaf callback for the finger widths DRAWN (um) of a made-up family: the file exists for
+# those widths only.
+proc drawnof {drawn} {
+    list apply {{drawn width} {
+        expr {$width in $drawn ? [file join $::leafdir nfet_g5v0d10v5_w6_l2_finger.mag] : "no_such_leaf_w$width.mag"}
+    }} $drawn
+}
+
+test tile.single.one {-w 6 -ratio 1 with a W 6 leaf is one finger of W 6, not a unit of two} -body {
+    set t [ft::tile::mirror 1 6 [drawnof {6}]]
+    list [dict get $t fingers] [dict get $t finger_w] [dict get $t order]
+} -result {1 6 1}
+
+test tile.single.odd {-w 6 -ratio 3 and -w 12 -ratio 5 with a W 6 leaf: 3 and 10 fingers of W 6} -body {
+    list [dict get [ft::tile::mirror 3 6 [drawnof {6}]] fingers] [dict get [ft::tile::mirror 5 12 [drawnof {6}]] fingers]
+} -result {3 10}
+
+test tile.single.widest {the widest drawn leaf that divides the width wins, in either order of the list} -body {
+    list [dict get [ft::tile::mirror 1 12 [drawnof {6 3 1}]] finger_w] [dict get [ft::tile::mirror 1 12 [drawnof {1 3 6}]] finger_w] \
+        [dict get [ft::tile::mirror 1 3 [drawnof {6 1}]] finger_w] [dict get [ft::tile::mirror 1 3 [drawnof {6 1}]] fingers]
+} -result {6 6 1 3}
+
+test tile.single.decimal {-w 0.75 -ratio 2 with a W 0.5 leaf is 3 fingers of W 0.5} -body {
+    set t [ft::tile::mirror 2 0.75 [drawnof {0.5}]]
+    list [dict get $t fingers] [dict get $t finger_w]
+} -result {3 0.5}
+
+test tile.single.none {no drawn leaf divides the width: an error that names the leaf of the unit's width} -body {
+    list [catch {ft::tile::mirror 1 4 [drawnof {6}]} msg] [string match "*one device of 4 um*draw no_such_leaf_w4.mag" $msg]
+} -result {1 1}
+
+test tile.single.bound {a device of more fingers than a row holds is an error} -body {
+    list [catch {ft::tile::mirror 2049 1 [drawnof {1}]} msg] [string match "*takes 2049 fingers of 1 um, more than the 2048*" $msg]
+} -result {1 1}
+
+test tile.single.grid {a width of four decimals is an error} -body {
+    list [catch {ft::tile::mirror 1 6.0004 [drawnof {6}]} msg] [string match "*at most three decimals*" $msg]
+} -result {1 1}
+
+test tile.single.columns_odd {an odd count ends on d1, so the dummies at that end are strapped to d1} -body {
+    list [ft::tile::single_columns 1 1] [ft::tile::single_columns 3 2] [ft::tile::single_gates 3 2]
+} -result {{s s d1 d1} {s s s d1 s d1 d1 d1} {0 0 1 1 1 0 0}}
+
+test tile.single.columns_even {an even count ends on s, and both ends' dummies are strapped to s} -body {
+    ft::tile::single_columns 2 2
+} -result {s s s d1 s s s}
 
 # UNEQUAL COUNTS IN BOTH ORDERS
 
@@ -144,12 +191,12 @@ test tile.mirror.decimal {entries are read as decimal: 01:010 is one to ten, not
     dict get [pfet 01:010 2] fingers
 } -result {2 20}
 
-test tile.mirror.fingers2048 {-ratio 1024 of W 2 takes 2048 fingers, the upper bound} -body {
+test tile.mirror.fingers2048 {-ratio 1024 of W 2 takes 2048 fingers of W 1, the upper bound} -body {
     llength [dict get [pfet 1024 2] order]
-} -result 1024
+} -result 2048
 
 test tile.mirror.fingers2050 {-ratio 1025 takes 2050 fingers, just past the bound: an error} -body {
-    list [catch {pfet 1025 2} msg] [string match "*takes 2050 fingers, more than the 2048*" $msg]
+    list [catch {pfet 1025 2} msg] [string match "*takes 2050 fingers of 1 um, more than the 2048*" $msg]
 } -result {1 1}
 
 test tile.mirror.fingers_split {1:511 splits into 2048 fingers, 1:1:511 into 2052: the bound holds after the split} -body {
