@@ -23,16 +23,31 @@ if {[catch {
     ft::caparray cc_amp -unit cap_mim_m3_1 -n 47 -centroid
     ft::resarray rz_amp -dev res_xhigh_po -w 1 -segments 2 -parallel -dummies 1
     # Each gallery cell is the primitive under its gallery name, ringed where it has a ring. The
-    # leaves stay in the kit; the cells built here are written to the current folder.
+    # leaves stay in the kit; every other cell of each tree (its ring and its via cells) is
+    # written to the current folder, children before their parents, each once.
     foreach {built gallery} {inp pair_abba ld mirror_112 tail mirror_tail cc cc4 rz rz6} {
         cellname rename $built $gallery
         if {[cellname list exists $gallery] eq "0"} { error "cannot rename $built to $gallery" }
     }
-    foreach c {pair_abba inp_ring mirror_112 ld_ring mirror_tail tail_ring cc4 rz6 cc_amp rz_amp} {
-        if {[cellname list exists $c] eq "0"} { error "no cell $c was built" }
-        load $c
-        save $c
+    set leafdir [file normalize [file join [file dirname [info script]] .. .. kits sky130A leaf]]
+    proc tree {cell {seen {}}} {
+        foreach child [cellname list children $cell] {
+            if {$child ni $seen} { set seen [tree $child $seen] }
+        }
+        lappend seen $cell
     }
+    set saved {}
+    foreach gallery {pair_abba mirror_112 mirror_tail cc4 rz6 cc_amp rz_amp} {
+        if {[cellname list exists $gallery] eq "0"} { error "no cell $gallery was built" }
+        foreach c [tree $gallery] {
+            if {$c in $saved || [file dirname [cellname list filepath $c]] eq $leafdir} continue
+            load $c
+            save $c
+            if {![file readable $c.mag]} { error "Magic wrote no $c.mag" }
+            lappend saved $c
+        }
+    }
+    puts "gallery_sky130: saved [join $saved {, }]"
 } msg]} {
     puts stderr "gallery_sky130: $msg"
     exit 1

@@ -1,62 +1,281 @@
 # DRAWING
+# A tiled cell is composed in the array sheet (its uses, its rects by layer, its labels and its
+# properties) and written as .mag text that Magic reads once. Placed and painted by commands
+# instead, every getcell and paint walks all the uses of the cell, to name the new use and to
+# grow the bounding box, so that tiling would grow with the square of the count.
 
-# Every coordinate is in Magic internal units of the edit cell.
+namespace eval ft {
+    variable sheet        ;# the cell being composed
+    variable vias {}      ;# via cells of this process: name -> {layer x0 y0 x1 y1} ...
+    variable temporary "" ;# the system's folder for temporary files
+}
+
+# An empty sheet.
+proc ft::NewSheet {} {
+    variable sheet
+    array unset sheet
+    array set sheet {uses {} children {} labels {} properties {} layers {}}
+}
+
+# Every coordinate is in Magic internal units of the cell. A box given corner to corner in any
+# order is painted as Magic's box command would take it, and an empty one not at all.
 proc ft::Paint {layer x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    paint $layer
+    variable sheet
+    if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
+    if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
+    if {$x0 == $x1 || $y0 == $y1} return
+    if {![info exists sheet(rects,$layer)]} {
+        lappend sheet(layers) $layer
+    }
+    lappend sheet(rects,$layer) "$x0 $y0 $x1 $y1"
 }
 
 # A terminal: a patch of LAYER with a port label on it, numbered in the order of the ports.
 # Returns its record {name index layer x0 y0 x1 y1}, lengths in um, for the property ft_ports.
 proc ft::Port {name index layer x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    paint $layer
-    label $name c $layer
-    port make $index
+    variable sheet
+    Paint $layer $x0 $y0 $x1 $y1
+    lappend sheet(labels) [list $name $index $layer $x0 $y0 $x1 $y1]
     return [list $name $index $layer {*}[lmap v [list $x0 $y0 $x1 $y1] {Um $v}]]
+}
+
+# A property of the cell. An empty value is no property, as Magic's property command takes it.
+proc ft::Property {key value} {
+    variable sheet
+    if {$value eq ""} {
+        dict unset sheet(properties) $key
+    } else {
+        dict set sheet(properties) $key $value
+    }
+}
+
+# A use of CELL named NAME, placed by the transform A B C D E F of Magic's use record
+# (x' = A x + B y + C, y' = D x + E y + F).
+proc ft::Use {cell name a b c d e f} {
+    variable sheet
+    if {[info exists sheet(name,$name)]} {
+        error "two instances would be named $name (a [lindex $sheet(name,$name) 0] and a $cell at [Length $c] [Length $f])"
+    }
+    set sheet(name,$name) $cell
+    dict set sheet(children) $cell 1
+    lappend sheet(uses) [list $cell $name $a $b $c $d $e $f]
 }
 
 # Places LEAF with its origin at X Y (orientation "", v, h or 180) and names the instance NAME,
 # or else after the leaf's kind and the lower-left corner of its abutment box in um, '.' and '-'
-# written p and m (finger_2_0, edge_h_m0p45_m1p05).
-# Magic names a new instance LEAF_N after a search over the parent's instances whose names begin
-# with LEAF, which makes tiling quadratic in the count; renamed at once to a name that does not
-# begin with LEAF, every instance keeps that search empty.
+# written p and m (finger_2_0, edge_h_m0p45_m1p05). A name never begins with the leaf's name:
+# Magic's getcell searches the instances whose names do, which a cell edited later pays for.
 proc ft::Place {leaf x y {orient ""} {name ""}} {
     variable checked
+    if {![dict exists $checked $leaf]} {
+        error "leaf $leaf has not been checked; it is never placed unchecked"
+    }
+    set signs [dict create "" {1 1} v {1 -1} h {-1 1} 180 {-1 -1}]
+    if {![dict exists $signs $orient]} {
+        error "orientation '$orient' of $leaf is not one of: \"\", v, h, 180"
+    }
+    lassign [dict get $signs $orient] sx sy
     if {$name eq ""} {
-        if {![dict exists $checked $leaf]} {
-            error "leaf $leaf has not been checked; it is never placed unchecked"
-        }
-        set signs [dict create "" {1 1} v {1 -1} h {-1 1} 180 {-1 -1}]
-        if {![dict exists $signs $orient]} {
-            error "orientation '$orient' of $leaf is not one of: \"\", v, h, 180"
-        }
-        lassign [dict get $signs $orient] sx sy
         lassign [dict get $checked $leaf box] x0 y0 x1 y1
         set left [expr {$x + min($sx * $x0, $sx * $x1)}]
         set bottom [expr {$y + min($sy * $y0, $sy * $y1)}]
         set where [lmap value [list $left $bottom] {string map {. p - m} [Length $value]}]
         set name [dict get $checked $leaf kind]_[join $where _]
     }
+    Use $leaf $name $sx 0 $x 0 $sy $y
+}
 
-    if {$orient eq ""} {
-        getcell $leaf child 0 0 parent $x $y
-    } else {
-        getcell $leaf child 0 0 parent $x $y $orient
+# VIA CELLS
+# The pads and cuts of a crossing are a use of one via cell a stack, so that a tiled cell holds
+# a few rects of its own whatever its count of crossings.
+
+# The via cell of NX x NY cuts of the kit's via (its area, which Magic cuts on output) with a
+# pad PAD {layer width height} under it, or none; both centred on the origin. Its name says
+# what it holds (ft_via_2x1_via1_metal1). Sizes are internal units and even, so that the cell
+# centred on a point covers what a box of that size centred there would.
+proc ft::ViaCell {kit nx ny {pad {}}} {
+    variable vias
+    set route [dict get $kit route]
+    set via [dict get $route via]
+    set cut [U [dict get $route via_size]]
+    set pitch [U [dict get $route via_pitch]]
+    set name ft_via_${nx}x${ny}_$via
+    set boxes [list [list $via [expr {$cut + ($nx - 1) * $pitch}] [expr {$cut + ($ny - 1) * $pitch}]]]
+    if {[llength $pad]} {
+        lappend boxes $pad
+        append name _[lindex $pad 0]
     }
+    set rects {}
+    foreach item $boxes {
+        lassign $item layer width height
+        if {$width % 2 || $height % 2} {
+            error "via cell $name: its $layer of [Length $width] x [Length $height] um is not an even\
+                   count of grid units on each side, so that it cannot be centred"
+        }
+        lappend rects [list $layer [expr {-$width / 2}] [expr {-$height / 2}] [expr {$width / 2}] [expr {$height / 2}]]
+    }
+    if {[dict exists $vias $name] && [dict get $vias $name] ne $rects} {
+        error "via cell $name would be drawn twice, as [dict get $vias $name] and as $rects"
+    }
+    dict set vias $name $rects
+    return $name
+}
 
-    # Neither getcell nor identify raises an error when it does nothing (a copy on the same
-    # spot, a name in use): the selection says whether both worked.
+# Places the via cell VIA centred on XC YC, named after the stack and the centre in um.
+proc ft::Via {via xc yc} {
+    set where [lmap value [list $xc $yc] {string map {. p - m} [Length $value]}]
+    Use $via [string range $via 3 end]_[join $where _] 1 0 $xc 0 1 $yc
+}
+
+# WRITING
+
+# The sheet as the .mag text of cell NAME, stamped STAMP. STAMPS and BOXES give each child's
+# timestamp and bounding box, as Magic records them in a use.
+proc ft::SheetText {kit name stamp stamps boxes} {
+    variable sheet
+    set lines [list magic "tech [dict get $kit tech]" "magscale [join [dict get $kit scalegrid]]" "timestamp $stamp"]
+    foreach layer [lsort $sheet(layers)] {
+        lappend lines "<< $layer >>"
+        foreach rect $sheet(rects,$layer) {
+            lappend lines "rect $rect"
+        }
+    }
+    foreach use $sheet(uses) {
+        lassign $use child id a b c d e f
+        lappend lines "use $child  $id" "timestamp [dict get $stamps $child]" "transform $a $b $c $d $e $f" \
+            "box [dict get $boxes $child]"
+    }
+    if {[llength $sheet(labels)]} {
+        lappend lines "<< labels >>"
+        foreach label $sheet(labels) {
+            lassign $label text index layer x0 y0 x1 y1
+            lappend lines "rlabel $layer $x0 $y0 $x1 $y1 0 $text" "port $index nsew"
+        }
+    }
+    lappend lines "<< properties >>"
+    dict for {key value} $sheet(properties) {
+        lappend lines "string $key $value"
+    }
+    lappend lines "<< end >>"
+    return [join $lines \n]\n
+}
+
+# Writes the sheet as cell NAME, with the via cells that it uses and that are not in memory,
+# into a folder of its own under the system's temporary folder, and loads it. The via cells
+# written are listed in sheet(made), so that a failed build can delete them. The folder is
+# removed at the end, and no cell keeps a path into it: each new cell gets Magic's default
+# path (`save` writes it to the current folder), and every child gets its own back.
+proc ft::WriteSheet {kit name} {
+    variable sheet
+    variable vias
+    variable temporary
+    set limit 2000 ;# characters, a line that Magic reads whole
+    # The texts are stamped a second early. Magic gives a cell that is edited after it was read
+    # a new stamp only where that differs from the old one, so a cell read and edited within
+    # one second would keep its stamp and be written as out of date.
+    set stamp [expr {[::tcl::clock::seconds] - 1}]
+    set sheet(made) {}
+    dict for {key value} $sheet(properties) {
+        if {[string length "string $key $value"] > $limit} {
+            error "property $key of $name is [string length $value] characters long;\
+                   Magic reads and sets a property line of at most $limit"
+        }
+    }
+    dict for {child -} $sheet(children) {
+        if {![dict exists $vias $child] && [cellname list exists $child] eq "0"} {
+            error "$name places $child, which is not in memory"
+        }
+    }
+    if {$temporary eq ""} {
+        close [file tempfile probe]
+        file delete $probe
+        set temporary [file dirname $probe]
+    }
+    set folder [file join $temporary fathomtile_[pid]_[::tcl::clock::microseconds]]
+    file mkdir $folder
+    set previous [EditCell]
+    set paths {}
+    try {
+        # via cells
+        dict for {child -} $sheet(children) {
+            if {![dict exists $vias $child] || [cellname list exists $child] ne "0"} continue
+            set lines [list magic "tech [dict get $kit tech]" "magscale [join [dict get $kit scalegrid]]" \
+                           "timestamp $stamp"]
+            foreach rect [dict get $vias $child] {
+                lappend lines "<< [lindex $rect 0] >>" "rect [lrange $rect 1 end]"
+            }
+            lappend lines "<< end >>"
+            WriteText [file join $folder $child.mag] [join $lines \n]\n
+            load [file join $folder $child.mag]
+            lappend sheet(made) $child
+            if {[cellname list window] ne $child} {
+                error "Magic did not read the via cell $child from its text"
+            }
+        }
+
+        # what each use records of its child
+        # Magic compares the folder of a child named in a use with the folder of the cell in
+        # memory, and reports a duplicate cell (or renames the one in memory) where they differ.
+        # Each child is therefore put in this folder while the text is read, and its own path
+        # is given back after.
+        set stamps {}
+        set boxes {}
+        dict for {child -} $sheet(children) {
+            dict set stamps $child [cellname list timestamp $child]
+            load $child
+            select top cell
+            dict set boxes $child [select bbox]
+            select clear
+            dict set paths $child [expr {$child in $sheet(made) ? "default" : [cellname list filepath $child]}]
+            cellname filepath $child $folder
+        }
+
+        # the cell
+        set file [file join $folder $name.mag]
+        WriteText $file [SheetText $kit $name $stamp $stamps $boxes]
+        load $file
+        if {[cellname list window] ne $name} {
+            error "Magic did not read $name from its text"
+        }
+        cellname filepath $name default
+        # The box is left in the new cell, as drawing by commands left it: Magic's port command
+        # answers only in the cell that holds the box.
+        box values {*}[expr {[dict exists $sheet(properties) FIXED_BBOX] ? [dict get $sheet(properties) FIXED_BBOX] : {0 0 0 0}}]
+    } finally {
+        dict for {child path} $paths {
+            if {$path eq "default" || [file isdirectory $path]} {
+                cellname filepath $child $path
+            } else {
+                cellname filepath $child [file dirname $path]
+            }
+        }
+        if {[cellname list exists $previous] ne "0"} {
+            load $previous
+        }
+        file delete -force $folder
+    }
+}
+
+proc ft::WriteText {file text} {
+    set channel [open $file w]
+    fconfigure $channel -translation lf
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Places CELL into the edit cell at its origin, unturned, as the instance NAME.
+# Neither getcell nor identify raises an error when it does nothing (a copy on the same spot,
+# a name in use): the selection says whether both worked.
+proc ft::PlaceCell {cell name} {
+    getcell $cell child 0 0 parent 0 0
     set selected [lindex [what -list] 2]
-    if {[llength $selected] != 1 || [lindex $selected 0 1] ne $leaf
-        || ![string match ${leaf}_* [lindex $selected 0 0]]} {
-        error "Magic placed no $leaf at $x $y (orientation '$orient'); is one there already?"
+    if {[llength $selected] != 1 || [lindex $selected 0 1] ne $cell
+        || ![string match ${cell}_* [lindex $selected 0 0]]} {
+        error "Magic placed no $cell at 0 0; is one there already?"
     }
     identify $name
-    # `instance list self` would answer the same, but its cost grows with the count of instances.
     if {[lindex [what -list] 2 0 0] ne $name} {
-        error "Magic did not name the $leaf at $x $y '$name'; is that name in use?"
+        error "Magic did not name the $cell at 0 0 '$name'; is that name in use?"
     }
 }
 
@@ -217,15 +436,16 @@ proc ft::Decimal {text} {
 
 # CELLS
 
-# NAME must be free: not a cell in memory, a leaf of the kit or a scratch cell.
+# NAME must be free: not a cell in memory, a leaf of the kit, a scratch cell or a via cell.
 proc ft::CheckNewName {command name} {
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
         error "$command: '$name' is not a cell name (a letter or '_', then letters, digits, '_')"
     }
     set kit [Kit $command]
-    if {[file exists [file join [dict get $kit leafdir] $name.mag]] || [string match ft_scratch_* $name]} {
-        error "$command: $name is the name of a leaf of kit [dict get $kit name] or of a scratch cell;\
-               choose another name"
+    if {[file exists [file join [dict get $kit leafdir] $name.mag]] || [string match ft_scratch_* $name]
+        || [string match ft_via_* $name]} {
+        error "$command: $name is the name of a leaf of kit [dict get $kit name], of a scratch cell or of a\
+               via cell; choose another name"
     }
     if {[cellname list exists $name] ne "0"} {
         error "$command: a cell named $name already exists; choose another name"
@@ -238,23 +458,33 @@ proc ft::EditCell {} {
     return [cellname list window]
 }
 
-# Builds BODY in a scratch cell that becomes NAME at the end; on any error the scratch cell and
-# the LEAVES that the command loaded for it are deleted, the edit cell found is restored, and the
-# error goes on to the caller.
+# Builds BODY, which composes the sheet, as a scratch cell that becomes NAME at the end; on any
+# error the scratch cell, the via cells and the LEAVES that the command loaded for it are
+# deleted, the edit cell found is restored, and the error goes on to the caller.
 proc ft::Build {command name body {leaves {}}} {
+    variable sheet
     set previous [EditCell]
     set scratch ft_scratch_$name
     if {[cellname list exists $scratch] ne "0"} {
         error "$command: scratch cell $scratch is in memory from a failed run; delete it first"
     }
-    cellname create $scratch
-    load $scratch
-    if {[catch {uplevel 1 $body} msg return_options]} {
+    NewSheet
+    if {[catch {
+        uplevel 1 $body
+        WriteSheet [Kit $command] $scratch
+    } msg return_options]} {
         load $previous
         catch {cellname delete $scratch -noprompt}
+        if {[info exists sheet(made)]} {
+            foreach via $sheet(made) {
+                catch {cellname delete $via -noprompt}
+            }
+        }
+        NewSheet
         DropLeaves $leaves
         return -options $return_options "$command: $msg"
     }
+    NewSheet
     select clear
     cellname rename $scratch $name
     load $previous
@@ -294,7 +524,6 @@ proc ft::BridgeHalf {kit strip} {
 # metal1 on a via1 array at each end. Returns the strip's left end (internal units).
 proc ft::DrawStrip {kit strip y row_x0 row_width width} {
     set route [dict get $kit route]
-    set via [dict get $route via]
     set tie [dict get $route tie]
     set bridge_layer [dict get $strip bridge]
     set cut [U [dict get $route via_size]]
@@ -321,8 +550,9 @@ proc ft::DrawStrip {kit strip y row_x0 row_width width} {
     set yc [expr {$y + $strip_height / 2}]
     set left [expr {$strip_x0 + $surround + $strip_via_x / 2}]
     set right [expr {$strip_x1 - $surround - $strip_via_x / 2}]
-    PaintAt $via $left $yc $strip_via_x $strip_via_y
-    PaintAt $via $right $yc $strip_via_x $strip_via_y
+    set landing [ViaCell $kit $along $across]
+    Via $landing $left $yc
+    Via $landing $right $yc
     set reach [expr {$strip_via_x / 2 + $surround}]
     Paint $bridge_layer 0 [expr {$yc - $bridge_half}] [expr {$left + $reach}] [expr {$yc + $bridge_half}]
     Paint $bridge_layer [expr {$right - $reach}] [expr {$yc - $bridge_half}] $width [expr {$yc + $bridge_half}]

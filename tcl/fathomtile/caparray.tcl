@@ -44,16 +44,16 @@ proc ft::caparray {args} {
     set ring [expr {$dummies ? 2 * ($columns + $rows) + 4 : 0}]
     Build ft::caparray $name {
         DrawCapArray $kit $unit $grid $dummies
-        property ft_kind caparray
-        property ft_unit $unit
-        property ft_n [dict get $options -n]
-        property ft_ratio [expr {$ratio eq "" ? "" : [join [ft::tile::ratio $ratio] :]}]
-        property ft_counts $counts
-        property ft_centroid [dict get $options -centroid]
-        property ft_grid "$columns $rows"
-        property ft_order [join [lmap row $grid {join $row {}}] /]
-        property ft_holes [dict get $tiling holes]
-        property ft_dummies $ring
+        Property ft_kind caparray
+        Property ft_unit $unit
+        Property ft_n [dict get $options -n]
+        Property ft_ratio [expr {$ratio eq "" ? "" : [join [ft::tile::ratio $ratio] :]}]
+        Property ft_counts $counts
+        Property ft_centroid [dict get $options -centroid]
+        Property ft_grid "$columns $rows"
+        Property ft_order [join [lmap row $grid {join $row {}}] /]
+        Property ft_holes [dict get $tiling holes]
+        Property ft_dummies $ring
     } $loaded
 }
 
@@ -171,6 +171,6 @@ proc ft::DrawCapArray {kit unit grid dummies} {
     }
     lappend ports [Port bottom [expr {[llength $ports] + 1}] $bottom 0 $y0 $port_length [expr {$y0 + $port_length}]]
 
-    property FIXED_BBOX "0 0 $width $height"
-    property ft_ports $ports
+    Property FIXED_BBOX "0 0 $width $height"
+    Property ft_ports $ports
 }

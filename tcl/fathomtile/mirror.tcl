@@ -57,16 +57,16 @@ proc ft::mirror {args} {
     set fingers [dict get $tiling fingers]
     Build ft::mirror $name {
         DrawMirror $kit $family $tap [dict get $tiling order] $dummies [llength $fingers]
-        property ft_kind mirror
-        property ft_ratio [join [ft::tile::ratio [dict get $options -ratio]] :]
-        property ft_dummies $dummies
-        property ft_split [dict get $tiling split]
-        property ft_fingers $fingers
-        property ft_order [dict get $tiling order]
-        property ft_dev $dev
-        property ft_w [dict get $options -w]
-        property ft_l [dict get $options -l]
-        property ft_finger_w [dict get $tiling finger_w]
+        Property ft_kind mirror
+        Property ft_ratio [join [ft::tile::ratio [dict get $options -ratio]] :]
+        Property ft_dummies $dummies
+        Property ft_split [dict get $tiling split]
+        Property ft_fingers $fingers
+        Property ft_order [dict get $tiling order]
+        Property ft_dev $dev
+        Property ft_w [dict get $options -w]
+        Property ft_l [dict get $options -l]
+        Property ft_finger_w [dict get $tiling finger_w]
     } $loaded
 }
 
@@ -89,7 +89,6 @@ proc ft::DrawMirror {kit family tap order dummies devices} {
     # routing
     set strap_layer [dict get $route strap]
     set stub_layer [dict get $route stub]
-    set via [dict get $route via]
     set cut [U [dict get $route via_size]]
     set cut_pitch [U [dict get $route via_pitch]]
     set surround [U [dict get $route via_surround]]
@@ -97,6 +96,8 @@ proc ft::DrawMirror {kit family tap order dummies devices} {
     set strap_pitch [U [dict get $route strap_pitch]]
     set stub_half [expr {[U [dict get $route stub_w]] / 2}]
     set margin [U [dict get $route row_margin]]
+    # A two-cut via lies across the stub, and a metal1 pad under it gives the stub's enclosure.
+    set crossing [ViaCell $kit 2 1 [list $stub_layer $two_cuts [expr {$cut + 2 * $surround}]]]
 
     # tap strip
     set strip_height [U [dict get $strip width]]
@@ -150,15 +151,11 @@ proc ft::DrawMirror {kit family tap order dummies devices} {
     }
 
     # fingers and gate vias
-    # A two-cut via lies across the stub, and a metal1 pad under it gives the stub's enclosure.
     set x $row_x0
     foreach device $gates {
         Place ${family}_[expr {$device == 0 ? "dummy" : "finger"}] $x $origin
         if {$device != 0} {
-            set xc [expr {$x + $gate_x}]
-            set yc [dict get $strap_y g]
-            PaintAt $stub_layer $xc $yc $two_cuts [expr {$cut + 2 * $surround}]
-            PaintAt $via $xc $yc $two_cuts $cut
+            Via $crossing [expr {$x + $gate_x}] [dict get $strap_y g]
         }
         incr x $pitch
     }
@@ -173,8 +170,7 @@ proc ft::DrawMirror {kit family tap order dummies devices} {
         if {$yc < $reach} {
             Paint $stub_layer [expr {$xc - $stub_half}] $yc [expr {$xc + $stub_half}] $reach
         }
-        PaintAt $stub_layer $xc $yc $two_cuts [expr {$cut + 2 * $surround}]
-        PaintAt $via $xc $yc $two_cuts $cut
+        Via $crossing $xc $yc
         incr x $pitch
     }
 
@@ -200,7 +196,7 @@ proc ft::DrawMirror {kit family tap order dummies devices} {
         lappend ports [Port $net [incr i] $strap_layer 0 [expr {$y - $strap_half}] $port_length [expr {$y + $strap_half}]]
     }
 
-    property FIXED_BBOX "0 0 $width $height"
-    property ft_ports $ports
-    property ft_ties [list [Um $strip_y] [Um [expr {$strip_y + $strip_height}]]]
+    Property FIXED_BBOX "0 0 $width $height"
+    Property ft_ports $ports
+    Property ft_ties [list [Um $strip_y] [Um [expr {$strip_y + $strip_height}]]]
 }

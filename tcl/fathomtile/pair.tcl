@@ -54,14 +54,14 @@ proc ft::pair {args} {
 
     Build ft::pair $name {
         DrawPair $kit $family $tap $rows $dummies
-        property ft_kind pair
-        property ft_pattern [dict get $options -pattern]
-        property ft_dummies $dummies
-        property ft_fingers [dict get $options -fingers]
-        property ft_split 0
-        property ft_dev $dev
-        property ft_w [dict get $options -w]
-        property ft_l [dict get $options -l]
+        Property ft_kind pair
+        Property ft_pattern [dict get $options -pattern]
+        Property ft_dummies $dummies
+        Property ft_fingers [dict get $options -fingers]
+        Property ft_split 0
+        Property ft_dev $dev
+        Property ft_w [dict get $options -w]
+        Property ft_l [dict get $options -l]
     } $loaded
 }
 
@@ -86,7 +86,6 @@ proc ft::DrawPair {kit family tap rows dummies} {
     set strap_layer [dict get $route strap]
     set spine_layer [dict get $route spine]
     set stub_layer [dict get $route stub]
-    set via [dict get $route via]
     set spine_width [U [dict get $route spine_w]]
     set spine_space [U [dict get $route spine_space]]
     set spine_gap [U [dict get $route spine_gap]]
@@ -95,6 +94,13 @@ proc ft::DrawPair {kit family tap rows dummies} {
     set cut_pitch [U [dict get $route via_pitch]]
     set surround [U [dict get $route via_surround]]
     set two_cuts [expr {$cut + $cut_pitch}]
+    # A two-cut via lies across the stub, and a metal1 pad under it gives the stub's enclosure,
+    # because the stub (0.29 um) is narrower than the via.
+    set crossing [ViaCell $kit 2 1 [list $stub_layer $two_cuts [expr {$cut + 2 * $surround}]]]
+    # A spine's via stands along the spine, so a metal2 pad taller than the strap encloses it,
+    # and the spine runs on past the outer straps by as much.
+    set pad_half [expr {$two_cuts / 2 + $surround}]
+    set spine_via [ViaCell $kit 1 2 [list $strap_layer $spine_width [expr {2 * $pad_half}]]]
 
     # tap strip
     set strip_height [U [dict get $strip width]]
@@ -161,8 +167,6 @@ proc ft::DrawPair {kit family tap rows dummies} {
         }
 
         # fingers and gate vias
-        # A two-cut via lies across the stub, and a metal1 pad under it gives the stub's
-        # enclosure, because the stub (0.29 um) is narrower than the via.
         set orient [expr {$upright ? "" : "v"}]
         set gates [ft::tile::gates [lindex $rows $j] $dummies]
         set columns [ft::tile::columns [lindex $rows $j] $dummies]
@@ -171,9 +175,7 @@ proc ft::DrawPair {kit family tap rows dummies} {
             Place ${family}_[expr {$letter eq "D" ? "dummy" : "finger"}] $x $origin $orient
             if {$letter ne "D"} {
                 set xc [expr {$x + $gate_x}]
-                set yc [dict get $gate_y g[string tolower $letter]]
-                PaintAt $stub_layer $xc $yc $two_cuts [expr {$cut + 2 * $surround}]
-                PaintAt $via $xc $yc $two_cuts $cut
+                Via $crossing $xc [dict get $gate_y g[string tolower $letter]]
             }
             incr x $pitch
         }
@@ -183,10 +185,7 @@ proc ft::DrawPair {kit family tap rows dummies} {
         set x $row_x0
         foreach c $columns {
             set net [expr {$c eq "S" ? "s" : "d[string tolower $c]"}]
-            set xc [expr {$x + $column_x}]
-            set yc [dict get $sd_y $net]
-            PaintAt $stub_layer $xc $yc $two_cuts [expr {$cut + 2 * $surround}]
-            PaintAt $via $xc $yc $two_cuts $cut
+            Via $crossing [expr {$x + $column_x}] [dict get $sd_y $net]
             incr x $pitch
         }
         incr y $row_height
@@ -200,17 +199,13 @@ proc ft::DrawPair {kit family tap rows dummies} {
     set height $y
 
     # spine vias
-    # The via stands along the spine, so a metal2 pad taller than the strap encloses it and
-    # the spine runs on past the outer straps by the same amount.
-    set pad_half [expr {$two_cuts / 2 + $surround}]
     foreach spine $spines {
         lassign $spine net x0 x1
         set ys [lsort -integer [dict get $straps $net]]
         Paint $spine_layer $x0 [expr {[lindex $ys 0] - $pad_half}] $x1 [expr {[lindex $ys end] + $pad_half}]
         set xc [expr {($x0 + $x1) / 2}]
         foreach yc $ys {
-            Paint $strap_layer $x0 [expr {$yc - $pad_half}] $x1 [expr {$yc + $pad_half}]
-            PaintAt $via $xc $yc $cut $two_cuts
+            Via $spine_via $xc $yc
         }
     }
 
@@ -251,12 +246,7 @@ proc ft::DrawPair {kit family tap rows dummies} {
         Paint [dict get $strip well] 0 0 $width $height
     }
 
-    property FIXED_BBOX "0 0 $width $height"
-    property ft_ports $ports
-    property ft_ties [join [lmap ys $strips {list [Um $ys] [Um [expr {$ys + $strip_height}]]}]]
-}
-
-# Paints LAYER over a WIDTH x HEIGHT box centred on XC YC (internal units, even sizes).
-proc ft::PaintAt {layer xc yc width height} {
-    Paint $layer [expr {$xc - $width / 2}] [expr {$yc - $height / 2}] [expr {$xc + $width / 2}] [expr {$yc + $height / 2}]
+    Property FIXED_BBOX "0 0 $width $height"
+    Property ft_ports $ports
+    Property ft_ties [join [lmap ys $strips {list [Um $ys] [Um [expr {$ys + $strip_height}]]}]]
 }

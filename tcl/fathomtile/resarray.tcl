@@ -51,12 +51,12 @@ proc ft::resarray {args} {
 
     Build ft::resarray $name {
         DrawResArray $kit $family [dict get $options -segments] $join $dummies
-        property ft_kind resarray
-        property ft_dev $dev
-        property ft_w [dict get $options -w]
-        property ft_segments [dict get $options -segments]
-        property ft_join $join
-        property ft_dummies $dummies
+        Property ft_kind resarray
+        Property ft_dev $dev
+        Property ft_w [dict get $options -w]
+        Property ft_segments [dict get $options -segments]
+        Property ft_join $join
+        Property ft_dummies $dummies
     } $loaded
 }
 
@@ -72,12 +72,8 @@ proc ft::DrawResArray {kit family segments join dummies} {
     set heads [dict create p [lmap v [dict get $record p_head] {U $v}] m [lmap v [dict get $record m_head] {U $v}]]
     set metal [dict get $route stub]
     set strap [dict get $route strap]
-    set via [dict get $route via]
-    set cut [U [dict get $route via_size]]
-    set cut_pitch [U [dict get $route via_pitch]]
     lassign [dict get $record head_cuts] across along
-    set via_x [expr {$cut + ($across - 1) * $cut_pitch}]
-    set via_y [expr {$cut + ($along - 1) * $cut_pitch}]
+    set landing [ViaCell $kit $across $along]
 
     # row
     set count [expr {$segments + 2 * $dummies}]
@@ -122,7 +118,7 @@ proc ft::DrawResArray {kit family segments join dummies} {
         set yc [expr {($y0 + $y1) / 2}]
         set tied [expr {$net eq "p" ? [Sequence 0 $first] : [Sequence [expr {$last + 1}] $count]}]
         foreach i [concat $tied [dict get $strap_heads $net]] {
-            PaintAt $via [expr {$i * $pitch + ($head_x0 + $head_x1) / 2}] $yc $via_x $via_y
+            Via $landing [expr {$i * $pitch + ($head_x0 + $head_x1) / 2}] $yc
         }
         if {$net eq "p"} {
             Paint $strap 0 $y0 [expr {[lindex [dict get $strap_heads p] end] * $pitch + $head_x1}] $y1
@@ -139,8 +135,8 @@ proc ft::DrawResArray {kit family segments join dummies} {
     lassign [dict get $spans m] y0 y1
     lappend ports [Port m 2 $strap [expr {$width - $port_length}] $y0 $width $y1]
 
-    property FIXED_BBOX "0 $box_y0 $width $box_y1"
-    property ft_ports $ports
+    Property FIXED_BBOX "0 $box_y0 $width $box_y1"
+    Property ft_ports $ports
 }
 
 # The whole numbers from FROM up to TO, TO left out.

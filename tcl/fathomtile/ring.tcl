@@ -54,8 +54,8 @@ proc ft::guardring {args} {
 
     Build ft::guardring $ring {
         DrawRing $kit $tap_record [dict get $properties FIXED_BBOX] [dict get $properties ft_ties]
-        property ft_kind ring
-        property ft_tap $tap
+        Property ft_kind ring
+        Property ft_tap $tap
     } $loaded
 
     # the ring into the primitive
@@ -63,7 +63,7 @@ proc ft::guardring {args} {
     set outer [property FIXED_BBOX]
     set count [property ft_ring_count]
     load $name
-    Place $ring 0 0 "" ring
+    PlaceCell $ring ring
     select clear
     property FIXED_BBOX $outer
     property ft_ring $tap
@@ -122,14 +122,12 @@ proc ft::DrawRing {kit tap box ties} {
     # lands on the ring's metal1 on a via1 array, to meet the primitive's bridge at its edge.
     set route [dict get $kit route]
     set tie [dict get $route tie]
-    set via [dict get $route via]
     set bridge [dict get $tap bridge]
     set cut [U [dict get $route via_size]]
     set cut_pitch [U [dict get $route via_pitch]]
-    set surround [U [dict get $route via_surround]]
     lassign [dict get $tap ring_cuts] along across
     set via_x [expr {$cut + ($across - 1) * $cut_pitch}]
-    set via_y [expr {$cut + ($along - 1) * $cut_pitch}]
+    set landing [ViaCell $kit $across $along]
     set bridge_half [BridgeHalf $kit $tap]
     set left [expr {$x0 - $width / 2}]
     set right [expr {$x1 + $width / 2}]
@@ -138,12 +136,12 @@ proc ft::DrawRing {kit tap box ties} {
         Paint $tie $bx1 $ty0 $x1 $ty1
 
         set yc [expr {($ty0 + $ty1) / 2}]
-        PaintAt $via $left $yc $via_x $via_y
-        PaintAt $via $right $yc $via_x $via_y
+        Via $landing $left $yc
+        Via $landing $right $yc
         Paint $bridge [expr {$left - $via_x / 2}] [expr {$yc - $bridge_half}] $bx0 [expr {$yc + $bridge_half}]
         Paint $bridge $bx1 [expr {$yc - $bridge_half}] [expr {$right + $via_x / 2}] [expr {$yc + $bridge_half}]
     }
 
-    property FIXED_BBOX "[expr {$x0 - $width}] [expr {$y0 - $width}] [expr {$x1 + $width}] [expr {$y1 + $width}]"
-    property ft_ring_count "$horizontal $vertical"
+    Property FIXED_BBOX "[expr {$x0 - $width}] [expr {$y0 - $width}] [expr {$x1 + $width}] [expr {$y1 + $width}]"
+    Property ft_ring_count "$horizontal $vertical"
 }

@@ -28,7 +28,9 @@ if {[catch {
             lappend ports $port
         }
         puts $out [list ports {*}$ports]
-        puts $out [list leaves {*}[lsort [cellname list children $name]]]
+        # the via cells of the crossings are no leaves
+        set leaves [lmap c [cellname list children $name] {expr {[file exists [ft::LeafPath $c]] ? $c : [continue]}}]
+        puts $out [list leaves {*}[lsort $leaves]]
 
         # fingers as extracted
         select top cell

@@ -47,7 +47,10 @@ proc leafcount {cell} {
     set text [read $h]
     close $h
     set out {}
-    foreach {- child} [regexp -all -inline -line {^use (\S+) } $text] { dict incr out $child }
+    foreach {- child} [regexp -all -inline -line {^use (\S+) } $text] {
+        # the via cells of the crossings are no leaves
+        if {[file exists [ft::LeafPath $child]]} { dict incr out $child }
+    }
     return $out
 }
 

@@ -644,6 +644,11 @@ test sky130A.place.names {every leaf of a pair and its ring is named by its kind
                 if {$name ne "ring"} { lappend bad $i }
                 continue
             }
+            # a via cell's instance is named after its stack (the cell's name without ft_)
+            if {[string match ft_via_* $child]} {
+                if {![regexp "^[string range $child 3 end]_m?\[0-9p\]+_m?\[0-9p\]+\$" $name]} { lappend bad $i }
+                continue
+            }
             incr count
             if {$name ne [placename [dict get $kinds $child] $left $bottom] || [string match ${child}* $name]} {
                 lappend bad $i
@@ -675,13 +680,16 @@ test sky130A.place.same {a leaf placed twice at the same spot is an error, not a
     pair8 same_pair
     home same_home
 } -body {
+    # Place composes the sheet of the cell being built; the edit cell is left as it was.
+    ft::NewSheet
     ft::Place tap_psub_strip 0 0
     list [catch {ft::Place tap_psub_strip 0 0} msg] [string match "*tap_psub_strip*0 0*" $msg] \
-        [llength [placed same_home]]
+        [llength $::ft::sheet(uses)] [llength [placed same_home]]
 } -cleanup {
+    ft::NewSheet
     load same_pair
     drop same_home same_pair
-} -result {1 1 1}
+} -result {1 1 1 0}
 
 test sky130A.place.unchecked {a leaf that no check has passed is never placed} -setup {
     ft::kit sky130A

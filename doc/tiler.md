@@ -129,7 +129,7 @@ edit cell found (the cell shown in the window) is given back.
 | a pattern with another letter, rows of unequal length, unequal A and B counts | names the pattern and what is wrong |
 | N that the tile cannot fill | names the fingers a tile gives |
 | a leaf that fails its check (see below) | names the leaf file and what is wrong |
-| a NAME in memory, the name of a leaf or of a scratch cell | names it |
+| a NAME in memory, the name of a leaf, of a scratch cell or of a via cell (ft_via_...) | names it |
 
 ## ft::mirror NAME -dev D -w W -l L -ratio R1:R2:... ?-dummies K?
 
@@ -839,6 +839,44 @@ not run signoff on the copies that these scripts make.
   units and the segments.
 - The ring is found as the tap diffusion in its band. A ring drawn elsewhere than FIXED_BBOX
   says is not found and fails as open.
+
+## How a tiled cell is written
+
+Every primitive and every ring is composed in Tcl first: the leaf instances with their names and
+transforms, the tiler's own rects by layer, the port labels and the properties. One writer
+(`ft::WriteSheet` in build.tcl) turns that into the .mag text of the scratch cell, with the
+leaves' magscale (`magscale 1 2` on sky130A), and Magic reads it with one `load`. Placed and
+painted by commands instead, each `getcell` walks every instance of the cell to name the new one
+and both `getcell` and `paint` grow the cell's bounding box over every instance, so that the
+time a finger grew with the finger count. doc/bench_tiling.md gives the figures.
+
+The pads and cuts of a crossing are one instance of a via cell, one cell per stack, named after
+what it holds. Each is written as .mag text the first time a cell uses it in a Magic process.
+Via cells are never written into `kits/`.
+
+| via cell | holds | used for |
+|---|---|---|
+| ft_via_2x1_via1_metal1 | via1 0.58 x 0.26 um on a metal1 pad 0.58 x 0.32 um | a column or gate stub and its strap |
+| ft_via_1x2_via1_metal2 | via1 0.26 x 0.58 um under a metal2 pad 0.30 x 0.64 um | a spine and its strap |
+| ft_via_3x2_via1 | via1 0.90 x 0.58 um | a strip's landing (kit key strip_cuts) |
+| ft_via_2x2_via1 | via1 0.58 x 0.58 um | a ring's landing (kit key ring_cuts) |
+| ft_via_2x6_via1 | via1 0.58 x 1.86 um | a resistor head (kit key head_cuts) |
+
+An instance of a via cell is named after the stack and its centre in um (via_2x1_via1_metal1_2p3_7p15).
+
+The text is written into a folder of its own under the system's temporary folder, which is
+removed once Magic has read it. No cell keeps a path into it. A new cell has Magic's default
+path, so `save` writes it into the current folder, and a via cell does the same. The leaves keep
+their path in `kits/<kit>/leaf`. To save a built cell, save every cell of its tree that is not a
+leaf, children first, as designs/gallery/gallery_sky130.tcl does, so that the via cells and the
+ring come along.
+
+Every cell written so carries a timestamp, and a use of it records that stamp. A cell built by
+commands had the stamp 0 until it was itself saved. The gallery used to save each primitive
+before its ring, so the primitive's use of the ring recorded 0, and Magic reports a use that
+records 0 as a mismatch (`Timestamp mismatches found in these cells: inp_ring` when pair_abba
+was loaded). magtext.test saves a ringed pair before its ring and checks the stamp that the use
+records.
 
 ## Ties, vias and ports of the pair
 
