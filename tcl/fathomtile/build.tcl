@@ -50,22 +50,50 @@ proc ft::Property {key value} {
 }
 
 # A use of CELL named NAME, placed by the transform A B C D E F of Magic's use record
-# (x' = A x + B y + C, y' = D x + E y + F).
+# (x' = A x + B y + C, y' = D x + E y + F). sheet(uses) holds each use as its child and its
+# use and transform lines.
 proc ft::Use {cell name a b c d e f} {
     variable sheet
     if {[info exists sheet(name,$name)]} {
-        error "two instances would be named $name (a [lindex $sheet(name,$name) 0] and a $cell at [Length $c] [Length $f])"
+        error "two instances would be named $name (a $sheet(name,$name) and a $cell at [Length $c] [Length $f])"
     }
     set sheet(name,$name) $cell
-    dict set sheet(children) $cell 1
-    lappend sheet(uses) [list $cell $name $a $b $c $d $e $f]
+    if {![info exists sheet(child,$cell)]} {
+        set sheet(child,$cell) 1
+        dict set sheet(children) $cell 1
+    }
+    lappend sheet(uses) $cell "use $cell  $name" "transform $a $b $c $d $e $f"
+}
+
+# A length in internal units as an instance name writes it, in um with '.' and '-' written p and
+# m (2p15, m1p15, 0), worked once a sheet.
+proc ft::Word {units} {
+    variable sheet
+    if {![info exists sheet(word,$units)]} {
+        set sheet(word,$units) [string map {. p - m} [Length $units]]
+    }
+    return $sheet(word,$units)
 }
 
 # Places LEAF with its origin at X Y (orientation "", v, h or 180) and names the instance NAME,
-# or else after the leaf's kind and the lower-left corner of its abutment box in um, '.' and '-'
-# written p and m (finger_2_0, edge_h_m0p45_m1p05). A name never begins with the leaf's name:
-# Magic's getcell searches the instances whose names do, which a cell edited later pays for.
+# or else after the leaf's kind and the lower-left corner of its abutment box in um
+# (finger_2_0, edge_h_m0p45_m1p05). A name never begins with the leaf's name: Magic's getcell
+# searches the instances whose names do, which a cell edited later pays for.
 proc ft::Place {leaf x y {orient ""} {name ""}} {
+    variable sheet
+    if {![info exists sheet(leaf,$leaf,$orient)]} {
+        set sheet(leaf,$leaf,$orient) [Placing $leaf $orient]
+    }
+    lassign $sheet(leaf,$leaf,$orient) kind sx sy dx dy
+    if {$name eq ""} {
+        set name ${kind}_[Word [expr {$x + $dx}]]_[Word [expr {$y + $dy}]]
+    }
+    Use $leaf $name $sx 0 $x 0 $sy $y
+}
+
+# How LEAF is placed in ORIENT: {kind sx sy dx dy}, its kind, the signs of its transform and
+# the lower-left corner of its abutment box from its origin, placed so.
+proc ft::Placing {leaf orient} {
     variable checked
     if {![dict exists $checked $leaf]} {
         error "leaf $leaf has not been checked; it is never placed unchecked"
@@ -75,14 +103,8 @@ proc ft::Place {leaf x y {orient ""} {name ""}} {
         error "orientation '$orient' of $leaf is not one of: \"\", v, h, 180"
     }
     lassign [dict get $signs $orient] sx sy
-    if {$name eq ""} {
-        lassign [dict get $checked $leaf box] x0 y0 x1 y1
-        set left [expr {$x + min($sx * $x0, $sx * $x1)}]
-        set bottom [expr {$y + min($sy * $y0, $sy * $y1)}]
-        set where [lmap value [list $left $bottom] {string map {. p - m} [Length $value]}]
-        set name [dict get $checked $leaf kind]_[join $where _]
-    }
-    Use $leaf $name $sx 0 $x 0 $sy $y
+    lassign [dict get $checked $leaf box] x0 y0 x1 y1
+    list [dict get $checked $leaf kind] $sx $sy [expr {min($sx * $x0, $sx * $x1)}] [expr {min($sy * $y0, $sy * $y1)}]
 }
 
 # VIA CELLS
@@ -123,8 +145,7 @@ proc ft::ViaCell {kit nx ny {pad {}}} {
 
 # Places the via cell VIA centred on XC YC, named after the stack and the centre in um.
 proc ft::Via {via xc yc} {
-    set where [lmap value [list $xc $yc] {string map {. p - m} [Length $value]}]
-    Use $via [string range $via 3 end]_[join $where _] 1 0 $xc 0 1 $yc
+    Use $via [string range $via 3 end]_[Word $xc]_[Word $yc] 1 0 $xc 0 1 $yc
 }
 
 # WRITING
@@ -133,31 +154,34 @@ proc ft::Via {via xc yc} {
 # timestamp and bounding box, as Magic records them in a use.
 proc ft::SheetText {kit name stamp stamps boxes} {
     variable sheet
-    set lines [list magic "tech [dict get $kit tech]" "magscale [join [dict get $kit scalegrid]]" "timestamp $stamp"]
+    set text "magic\ntech [dict get $kit tech]\nmagscale [join [dict get $kit scalegrid]]\ntimestamp $stamp\n"
     foreach layer [lsort $sheet(layers)] {
-        lappend lines "<< $layer >>"
+        append text "<< $layer >>\n"
         foreach rect $sheet(rects,$layer) {
-            lappend lines "rect $rect"
+            append text "rect $rect\n"
         }
     }
-    foreach use $sheet(uses) {
-        lassign $use child id a b c d e f
-        lappend lines "use $child  $id" "timestamp [dict get $stamps $child]" "transform $a $b $c $d $e $f" \
-            "box [dict get $boxes $child]"
+    set records {}
+    dict for {child -} $sheet(children) {
+        dict set records $child [list "timestamp [dict get $stamps $child]" "box [dict get $boxes $child]"]
+    }
+    foreach {child use transform} $sheet(uses) {
+        lassign [dict get $records $child] stamp box
+        append text "$use\n$stamp\n$transform\n$box\n"
     }
     if {[llength $sheet(labels)]} {
-        lappend lines "<< labels >>"
+        append text "<< labels >>\n"
         foreach label $sheet(labels) {
-            lassign $label text index layer x0 y0 x1 y1
-            lappend lines "rlabel $layer $x0 $y0 $x1 $y1 0 $text" "port $index nsew"
+            lassign $label net index layer x0 y0 x1 y1
+            append text "rlabel $layer $x0 $y0 $x1 $y1 0 $net\nport $index nsew\n"
         }
     }
-    lappend lines "<< properties >>"
+    append text "<< properties >>\n"
     dict for {key value} $sheet(properties) {
-        lappend lines "string $key $value"
+        append text "string $key $value\n"
     }
-    lappend lines "<< end >>"
-    return [join $lines \n]\n
+    append text "<< end >>\n"
+    return $text
 }
 
 # Writes the sheet as cell NAME, with the via cells that it uses and that are not in memory,
@@ -193,7 +217,6 @@ proc ft::WriteSheet {kit name} {
     }
     set folder [file join $temporary fathomtile_[pid]_[::tcl::clock::microseconds]]
     file mkdir $folder
-    set previous [EditCell]
     set paths {}
     try {
         # via cells
@@ -222,10 +245,7 @@ proc ft::WriteSheet {kit name} {
         set boxes {}
         dict for {child -} $sheet(children) {
             dict set stamps $child [cellname list timestamp $child]
-            load $child
-            select top cell
-            dict set boxes $child [select bbox]
-            select clear
+            dict set boxes $child [ChildBox $child]
             dict set paths $child [expr {$child in $sheet(made) ? "default" : [cellname list filepath $child]}]
             cellname filepath $child $folder
         }
@@ -249,11 +269,31 @@ proc ft::WriteSheet {kit name} {
                 cellname filepath $child [file dirname $path]
             }
         }
-        if {[cellname list exists $previous] ne "0"} {
-            load $previous
-        }
         file delete -force $folder
     }
+}
+
+# The bounding box of CHILD as a use records it (internal units): a via cell's from its rects, a
+# leaf's read from Magic once after its check, which takes a millisecond.
+proc ft::ChildBox {child} {
+    variable vias
+    variable checked
+    if {[dict exists $vias $child]} {
+        set rects [dict get $vias $child]
+        return [list [tcl::mathfunc::min {*}[lmap r $rects {lindex $r 1}]] [tcl::mathfunc::min {*}[lmap r $rects {lindex $r 2}]] \
+                     [tcl::mathfunc::max {*}[lmap r $rects {lindex $r 3}]] [tcl::mathfunc::max {*}[lmap r $rects {lindex $r 4}]]]
+    }
+    if {[dict exists $checked $child bbox]} {
+        return [dict get $checked $child bbox]
+    }
+    load $child
+    select top cell
+    set box [select bbox]
+    select clear
+    if {[dict exists $checked $child]} {
+        dict set checked $child bbox $box
+    }
+    return $box
 }
 
 proc ft::WriteText {file text} {
@@ -485,7 +525,6 @@ proc ft::Build {command name body {leaves {}}} {
         return -options $return_options "$command: $msg"
     }
     NewSheet
-    select clear
     cellname rename $scratch $name
     load $previous
     if {[cellname list exists $name] eq "0" || [cellname list exists $scratch] ne "0"} {

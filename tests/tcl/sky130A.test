@@ -684,7 +684,7 @@ test sky130A.place.same {a leaf placed twice at the same spot is an error, not a
     ft::NewSheet
     ft::Place tap_psub_strip 0 0
     list [catch {ft::Place tap_psub_strip 0 0} msg] [string match "*tap_psub_strip*0 0*" $msg] \
-        [llength $::ft::sheet(uses)] [llength [placed same_home]]
+        [llength [array names ::ft::sheet name,*]] [llength [placed same_home]]
 } -cleanup {
     ft::NewSheet
     load same_pair
