@@ -17,11 +17,27 @@ if {[catch {
     # The user's lines, verbatim:
     ft::caparray cc -unit cap_mim_m3_1 -n 4 -centroid
     ft::resarray rz -dev res_xhigh_po -w 1 -segments 6
-    # The amplifier's Cc (47 units of 191.7 fF, 9.01 pF) and Rz (two segments of 1.782 kOhm in
-    # parallel), with the amplifier's options under gallery names. Magic refuses to rename a
-    # cell to the name that a renamed cell had, so cc and rz cannot be built a second time here.
-    ft::caparray cc_amp -unit cap_mim_m3_1 -n 47 -centroid
-    ft::resarray rz_amp -dev res_xhigh_po -w 1 -segments 2 -parallel -dummies 1
+    # The amplifier's primitives, each built alone from its call in sizes_sky130.json (never
+    # retyped) and named amp_<primitive>, in the ring of its device's tap. Its Cc and Rz keep
+    # their gallery names cc_amp and rz_amp: Magic refuses to rename a cell to the name that a
+    # renamed cell had, so cc and rz cannot be built a second time here.
+    package require json
+    set root [file normalize [file join [file dirname [info script]] .. ..]]
+    set h [open [file join $root designs amp_fc2 sizing sizes_sky130.json]]
+    set sizes [json::json2dict [read $h]]
+    close $h
+    set amp_cells {}
+    dict for {primitive entry} [dict get $sizes primitives] {
+        set call [dict get $entry call]
+        ft::[lindex $call 0] amp_$primitive {*}[lrange $call 1 end]
+        set tap [dict get [ft::Kit gallery] devices [dict get [lrange $call 1 end] -dev] tap]
+        ft::guardring amp_$primitive -tap $tap
+        lappend amp_cells amp_$primitive
+    }
+    foreach {array cell} {cc cc_amp rz rz_amp} {
+        set call [dict get $sizes arrays $array call]
+        ft::[lindex $call 0] $cell {*}[lrange $call 1 end]
+    }
     # Each gallery cell is the primitive under its gallery name, ringed where it has a ring. The
     # leaves stay in the kit; every other cell of each tree (its ring and its via cells) is
     # written to the current folder, children before their parents, each once.
@@ -37,7 +53,7 @@ if {[catch {
         lappend seen $cell
     }
     set saved {}
-    foreach gallery {pair_abba mirror_112 mirror_tail cc4 rz6 cc_amp rz_amp} {
+    foreach gallery [list pair_abba mirror_112 mirror_tail cc4 rz6 cc_amp rz_amp {*}$amp_cells] {
         if {[cellname list exists $gallery] eq "0"} { error "no cell $gallery was built" }
         foreach c [tree $gallery] {
             if {$c in $saved || [file dirname [cellname list filepath $c]] eq $leafdir} continue
