@@ -129,3 +129,18 @@ set segments {
         head_cuts {2 6}
     }
 }
+
+# Placement of ft::place. A block is a primitive with its ring, if it has one; its box is the
+# primitive's FIXED_BBOX. Every block's box starts on the routing grid. The blocks of a row are
+# at least gap apart and the rows at least channel, which gives ft::route its first tracks.
+# spacing is the least distance between two blocks that Magic's full rule deck allows for every
+# pair of the primitives side by side and one above the other; neither gap nor channel may be
+# less. The n-wells of two pfet blocks need the most.
+set place {}
+dict set place grid 0.6      ;# routing grid, um: the track pitch of metal3 and metal4 (0.3 wide, 0.3 apart)
+dict set place spacing 2.0   ;# least distance between two blocks, um: two HV n-wells (nwell.8)
+dict set place gap 3.0       ;# column gap between the blocks of a row, um
+dict set place channel 6.0   ;# routing channel between rows, um
+
+# Metal layers (Magic types), bottom up: a pin of the LEF that ft::write writes lies on one of them.
+set metals {metal1 metal2 metal3 metal4 metal5}

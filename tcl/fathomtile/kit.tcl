@@ -7,19 +7,20 @@ namespace eval ft {
     variable checked {}
     # Every public command but help, which Magic has in the global namespace already, so that
     # `namespace import ft::*` works; ft::help is called by its full name.
-    namespace export kit pair mirror guardring caparray resarray check
+    namespace export kit pair mirror guardring caparray resarray check place write
 
     # KIT RECORD SCHEMA
     # Every variable of kit.tcl and every key of its records, with what its value must be:
     # length (a positive number, um), number, span (two numbers, the lower first), {numbers N},
-    # {wholes N} (N positive whole numbers), word, record (keys and values), records (named
-    # records). {optional KIND} is a key that a record may leave out. Keys that are not listed
-    # are kept and not checked.
+    # {wholes N} (N positive whole numbers), word, words (one or more words), record (keys and
+    # values), records (named records). {optional KIND} is a key that a record may leave out.
+    # Keys that are not listed are kept and not checked.
     variable schema {
         top {
             tech word scalegrid {wholes 2} grid length abut_grid length
             devices records mos records route record taps records
             units {optional records} resistors {optional records} segments {optional records}
+            place {optional record} metals {optional words}
         }
         devices {magic word model word stem word tap word}
         mos {
@@ -50,6 +51,7 @@ namespace eval ft {
             pitch length ybox span body_layer word contact_layer word
             p_head span m_head span head_x span head_cuts {wholes 2}
         }
+        place {grid length spacing length gap length channel length}
     }
 }
 
@@ -100,7 +102,10 @@ proc ft::CheckKit {kit} {
     variable schema
     set file [dict get $kit file]
     foreach {key kind} [dict get $schema top] {
-        if {[lindex $kind 0] eq "optional"} { set kind [lrange $kind 1 end] }
+        if {[lindex $kind 0] eq "optional"} {
+            if {[dict get $kit $key] eq ""} continue
+            set kind [lrange $kind 1 end]
+        }
         CheckValue $file "" $key [dict get $kit $key] $kind
     }
     dict for {dev device} [dict get $kit devices] {
@@ -123,6 +128,18 @@ proc ft::CheckKit {kit} {
     # A kit without devices draws nothing yet: its route may lack keys, but those it has are checked.
     set whole [expr {[dict size [dict get $kit devices]] > 0}]
     CheckRecord $file route [dict get $kit route] [dict get $schema route] $whole
+
+    # A kit without placement leaves its place record out; one that has it gives every key.
+    set place [dict get $kit place]
+    if {[dict size $place]} {
+        CheckRecord $file place $place [dict get $schema place]
+        foreach key {gap channel} {
+            if {[dict get $place $key] < [dict get $place spacing]} {
+                error "ft::kit: $file: place: $key is [dict get $place $key] um, less than the spacing\
+                       between blocks, [dict get $place spacing] um"
+            }
+        }
+    }
 }
 
 # RECORD, named NAME in FILE, against KEYS (key kind ...); WHOLE asks for every key.
@@ -185,6 +202,13 @@ proc ft::CheckValue {file name key value kind} {
         word {
             set ok [regexp {^[A-Za-z0-9_.+-]+$} $value]
             set expected "one word of letters, digits and '_', '.', '+' or '-'"
+        }
+        words {
+            set ok [expr {[string is list $value] && [llength $value] > 0}]
+            foreach word [expr {$ok ? $value : {}}] {
+                if {![regexp {^[A-Za-z0-9_.+-]+$} $word]} { set ok 0 }
+            }
+            set expected "one or more words of letters, digits and '_', '.', '+' or '-'"
         }
         record - records {
             if {![IsRecord $value]} {

@@ -52,12 +52,12 @@ the project builds, and it is not part of this repository. Only a run whose last
     package require fathomtile
     ft::kit sky130A
     ft::pair inp -dev nfet_g5v0d10v5 -w 6 -l 1 -fingers 8 -pattern ABBA/BAAB -dummies 2
-    ft::guardring inp -tap psub
     ft::mirror ld -dev pfet_g5v0d10v5 -w 4 -l 2 -ratio 1:1:2 -dummies 1
-    ft::guardring ld -tap nwell
+    ft::guardring inp -tap psub
     ft::caparray cc -unit cap_mim_m3_1 -n 4 -centroid
     ft::resarray rz -dev res_xhigh_po -w 1 -segments 6
-    ft::check inp
+    ft::place {inp ld cc rz}; ft::route; ft::check amp_fc2
+    ft::write amp_fc2 -gds -lef -spice
 
 The package finds `kits/` beside itself. The tiler's manual is `doc/tiler.md`.
 
