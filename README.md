@@ -8,8 +8,9 @@ What is built now, on sky130A:
 - the commands `ft::kit`, `ft::pair`, `ft::mirror`, `ft::guardring`, `ft::caparray` and
   `ft::resarray`, which check the kit record and every leaf before they draw and read their
   options strictly, and `ft::check`, which reads a finished layout back (centroids, dummies,
-  ring closure, ring and strip ties; `make check-layout KIT=sky130A CELL=pair_abba`)
-  (doc/tiler.md);
+  ring closure, ring and strip ties; `make check-layout KIT=sky130A CELL=pair_abba`),
+  `ft::place`, which places primitives in rows on the routing grid, and `ft::write`, which
+  writes a cell's .mag tree, GDS, LEF and extracted netlist (doc/tiler.md);
 - hand-drawn leaves for nfet_g5v0d10v5 (W 6 um, L 1 and 2 um), pfet_g5v0d10v5 (W 1 um, L 2 um),
   the psub and n-well strips and rings, a cap_mim_m3_1 unit and a res_xhigh_po segment;
 - the gallery cells `pair_abba`, `mirror_112`, `mirror_tail`, `cc4`, `rz6`, `cc_amp` and
@@ -59,12 +60,39 @@ the project builds, and it is not part of this repository. Only a run whose last
     ft::place {inp ld cc rz}; ft::route; ft::check amp_fc2
     ft::write amp_fc2 -gds -lef -spice
 
-The package finds `kits/` beside itself. The tiler's manual is `doc/tiler.md`.
+The package finds `kits/` beside itself. The tiler's manual is `doc/tiler.md`. `ft::route` is not
+written yet, so today these lines stop there with Tcl's `invalid command name "ft::route"`.
+
+## Saving and writing a layout
+
+`ft::write CELL` saves a built cell and everything under it, and `-gds`, `-lef` and `-spice`
+add its GDS, its LEF and the netlist extracted from it:
+
+    ft::write amp_fc2 -gds -lef -spice
+
+The files go to `build/<kit>/` under the current folder. Started from the repository's root,
+that is the project's own `build/sky130A/`; started anywhere else, a `build/sky130A/` is made in
+that folder.
+
+| file | contents |
+|---|---|
+| build/sky130A/mag/*.mag | the .mag tree of CELL: every cell but the kit's leaves, whose use lines name `kits/sky130A/leaf` by a relative path |
+| build/sky130A/CELL.gds | with -gds, the whole hierarchy |
+| build/sky130A/CELL.lef | with -lef, pins from CELL's port labels (on metal), no date or path |
+| build/sky130A/CELL.spice | with -spice, the netlist that Magic extracts from the written tree |
+
+A write that fails leaves none of its files. An unnamed placement (`ft::place` without `-cell`)
+is named CELL by the write. A saved tree opens again in a magic with the kit's tech loaded:
+
+    ft::kit sky130A
+    load build/sky130A/mag/amp_fc2.mag
+
+Nothing under build/ is committed.
 
 ## Layout of the repository
 
     tcl/fathomtile/     the package: kit.tcl, build.tcl, tile.tcl, pair.tcl, mirror.tcl, ring.tcl,
-                        caparray.tcl, resarray.tcl, check.tcl
+                        caparray.tcl, resarray.tcl, place.tcl, check.tcl, write.tcl
     kits/<kit>/         kit.tcl (data only) and leaf/*.mag, the hand-drawn leaves
     designs/gallery/    the example primitives built alone, their schematics and bench, and
                         port_res.py (resistance from a pair's ports to its fingers, after extraction)

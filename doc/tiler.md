@@ -1,7 +1,7 @@
-# The tiler: ft::kit, ft::pair, ft::mirror, ft::guardring, ft::caparray, ft::resarray, ft::check
+# The tiler: ft::kit, ft::pair, ft::mirror, ft::guardring, ft::caparray, ft::resarray, ft::place, ft::check, ft::write
 
-What the package does now, on sky130A. Commands not listed here (ft::place, ft::route,
-ft::write) are not written yet; each stands as an `unbuilt/tiler:*` row in signoff/pending.
+What the package does now, on sky130A. ft::route is not written yet and stands as the row
+`unbuilt/tiler:route` in signoff/pending.
 
 ## ft::kit NAME
 
@@ -21,7 +21,7 @@ loaded. A failure is an error that names kit.tcl, the record and the key (for in
 
 | record | keys |
 |---|---|
-| variables of kit.tcl | tech, scalegrid, grid, abut_grid, devices, mos, route, taps, and units, resistors, segments where the kit has cap or resistor leaves |
+| variables of kit.tcl | tech, scalegrid, grid, abut_grid, devices, mos, route, taps, and units, resistors, segments where the kit has cap or resistor leaves, place where ft::place can place, metals where ft::write can write a LEF |
 | each device | magic, model, stem, tap (its tap must have a record in taps) |
 | each MOS family | pitch, end, ybox, sd_x, g_x, sd_straps, g_straps, strap_w, device_layer, contact_layer, and well_layer where its device sits in a well |
 | each tap | corner, edge_h, edge_v, strip, width, pitch, clearance, strip_gap, metal, tie_w, tap_layer, contact_layer, bridge, strip_cuts, ring_cuts, and well where the tap sits in a well |
@@ -29,16 +29,17 @@ loaded. A failure is an error that names kit.tcl, the record and the key (for in
 | each cap unit (units) | model, pitch, plate, plate_layer, contact_layer, tie_layer, bottom, top, strip_y, strip_w, strip_inset, bus_w, join_w, space, edge |
 | each resistor (resistors) | model, stem |
 | each segment family (segments) | pitch, ybox, body_layer, contact_layer, p_head, m_head, head_x, head_cuts |
+| place | grid, spacing, gap, channel (gap and channel at least spacing) |
 
 well_layer and well are the only keys that a record may leave out (psub and the nfet families
-have no well), and units, resistors and segments the only variables (ihp-sg13g2 sets none of
-them yet, and ft::kit reads them as empty). The key tie_w is checked and not read by any
-command.
+have no well), and units, resistors, segments, place and metals the only variables (ihp-sg13g2
+sets none of them yet, and ft::kit reads them as empty). The place record, where a kit has one,
+must hold all four keys. The key tie_w is checked and not read by any command.
 
 Each value is checked for its kind as well. A length must be a positive decimal number (no
 exponent, Inf or NaN), ybox two numbers with the lower first, sd_straps three numbers and
-g_straps two, scalegrid two positive whole numbers, a name or layer one word, and a record a list
-of keys and values. Keys that the schema does not list are kept and not checked. A kit without
+g_straps two, scalegrid two positive whole numbers, a name or layer one word, metals one word or
+more, and a record a list of keys and values. Keys that the schema does not list are kept and not checked. A kit without
 devices (ihp-sg13g2 today) draws nothing, so its route may leave out the keys that only drawing
 needs; the keys it gives are still checked.
 
@@ -608,6 +609,132 @@ rows are judged at tt alone, because the kit's cap and resistor corners move the
 run the same benches on Magic's own extraction of each array against the same hand figures, and
 a hand figure twice as large fails them.
 
+## ft::place LIST ?-cell NAME? ?-rows {ROW ...}? ?-mirror {NAME ...}?
+
+    ft::place {inp ld cc rz}
+    ft::place {inp ld cc rz} -cell amp_fc2 -rows {{cc rz} {inp} {ld}} -mirror {ld}
+
+ft::place puts the primitives of LIST into a new top cell and records the floorplan on it, so
+that ft::route can read it. Each primitive is one block with its ring, because ft::guardring
+places the ring inside the primitive's own cell, and the block's box is the primitive's
+FIXED_BBOX. Every block is an instance of its primitive named after it (`inp`). ft::place
+builds nothing else and returns the top cell's name.
+
+| option | default | allowed | meaning |
+|---|---|---|---|
+| -cell | none | a new cell name (a letter or `_`, then letters, digits and `_`) | the top cell; without it the top cell is left unnamed (see below) |
+| -rows | none | a list of rows, each a list of primitive names, that holds every name of LIST once | the rows from the bottom up; without it one row of LIST in its order |
+| -mirror | none | names of LIST | blocks flipped about their own vertical axis |
+
+The options are declared in the table `place_options` of tcl/fathomtile/place.tcl, and read as
+the primitives' options are (an unknown option, an option given twice, a missing value).
+
+### The floorplan
+
+The bottom row stands at y = 0, and the first block of each row at x = 0 before the row is
+centred. The lower left corner of every block's box lies on the kit's routing grid. A block
+starts on the first grid point at least the column gap after the right edge of the block before
+it, and a row on the first grid point at least the channel above the highest block of the row
+below. Blocks of a row stand on the row's bottom edge. Every row is then moved right by half the
+difference between its width and the widest row's width, rounded to the grid, so that the
+centre of every row lies within half a grid step (0.3 um on sky130A) of the widest row's centre.
+A pair placed alone in its row therefore sits on the block's vertical axis.
+
+A block named in -mirror is flipped about its own vertical axis in its own box (Magic's sideways
+orientation), so that two matched halves in one row face each other across the row's centre. The
+properties write its orientation FN, as DEF does, and an upright block's N.
+
+The user's line `ft::place {inp ld cc rz}` gives these boxes (um), with gaps of 3.2, 3.2 and 3.2
+um that the grid rounds up from 3.0 (commit f6b3c70, magic 8.3.629, 2026-12-22). Placing took
+2.4 ms.
+
+| block | box (x0 y0 x1 y1) |
+|---|---|
+| inp (in its psub ring) | 0.000 0.000 26.200 25.700 |
+| ld | 29.400 0.000 77.800 8.800 |
+| cc | 81.000 0.000 103.000 23.300 |
+| rz | 106.200 0.000 114.600 5.400 |
+
+### The kit's place record
+
+| key | sky130A | meaning |
+|---|---|---|
+| grid | 0.6 | routing grid, um, the track pitch of metal3 and metal4 (0.3 um wide, 0.3 um apart) |
+| spacing | 2.0 | the least distance between two blocks, um |
+| gap | 3.0 | the column gap between the blocks of a row, um |
+| channel | 6.0 | the routing channel between rows, um |
+
+gap and channel must be at least spacing, or ft::kit fails naming the key. A kit without a place
+record (ihp-sg13g2 today) loads, and ft::place there says that the kit has none yet.
+
+The spacing is the largest of the least distances that Magic's full rule deck (`drc(full)`)
+allows between two blocks. We swept the distance in steps of 0.1 um for every ordered pair of
+seven kinds of block, side by side and one above the other: the gallery pair in its psub ring and
+without it, the pfet mirror of the user's line without a ring and in its n-well ring, an nfet
+mirror (-w 12 -l 2 -ratio 2:2), the cap array and the resistor array of the user's lines (the
+primitives of commit e0156c4, magic 8.3.629, 2026-12-22). Two pfet blocks need the most, because
+two high-voltage n-wells must be 2.0 um apart (nwell.8). The others need less.
+
+| blocks | least distance (um) | rule |
+|---|---|---|
+| two pfet blocks, with or without rings | 2.0 | nwell.8 |
+| two cap arrays side by side | 0.7 | capm.11 |
+| a pair in its psub ring beside a pfet mirror in its n-well ring | 0.5 | diff/tap.20 |
+| a pair in its psub ring beside a resistor array, or beside another such pair | 0.3 | poly.9, diff/tap.3 |
+| the others | 0.3 or less | met2.2, met4.2, li.3, diff/tap.11, diff/tap.20 |
+
+The test place.drc.spacing places every two kinds exactly the spacing apart, both ways, and
+finds Magic's full DRC clean. place.drc.past places two pfet mirrors 0.1 um closer and finds
+nwell.8.
+
+### Properties of the top cell
+
+Every value reads back as a Tcl list or dict, from memory and from the saved .mag. Lengths are
+in um with three decimals, as ft_ports writes them. ft::route may move rows and blocks apart to
+fit its tracks, never closer.
+
+| property | value | example |
+|---|---|---|
+| FIXED_BBOX | the box around all blocks, in Magic's internal units | `0 0 22920 5140` |
+| ft_rows | the rows from the bottom up, each a list of names | `{inp ld} {cc rz}` |
+| ft_blocks | a dict of each block's row (0 at the bottom), box and orientation | `inp {row 0 box {0.000 0.000 26.200 25.700} orient N} ...` |
+| ft_route_grid | the routing grid | `0.600` |
+| ft_spacing | the least distance between two blocks | `2.000` |
+| ft_gap | the column gap | `3.000` |
+| ft_channel | the routing channel | `6.000` |
+
+The top cell carries no ft_kind, so ft::check does not take it for a primitive.
+
+### The unnamed top cell
+
+Without -cell, the top cell is made under the name `ft_placed` and ft::place returns that name.
+The proc `ft::PlacedTop CELL` renames it to CELL when no cell CELL is in memory and returns CELL.
+ft::write calls it first, so that `ft::place {inp ld cc rz}` followed by
+`ft::write amp_fc2 -gds` writes amp_fc2. A second ft::place without -cell while ft_placed is in
+memory is an error, so there is never more than one unnamed placement. ft::check does not call
+ft::PlacedTop yet, and `ft::check amp_fc2` after an unnamed placement is still the error that
+no cell amp_fc2 is in memory.
+
+### Bad input
+
+Every error below is raised before the top cell is made, and leaves the cells in memory as they
+were. The edit cell found is given back.
+
+| input | error |
+|---|---|
+| a call before ft::kit | asks for ft::kit |
+| LIST left out, or a first word that starts with `-` | the usage |
+| an empty LIST | says so |
+| a name that is no cell in memory | asks to build it first |
+| a cell without ft_kind, or a guard ring (ft_kind ring) | names the cell |
+| a name twice in LIST, twice in a row or in two rows | names it |
+| a -rows that leaves out a primitive of LIST, adds one or holds an empty row | names the primitives |
+| a -mirror name that is not in LIST | names it |
+| a -cell name in memory, the name of a leaf or of a scratch cell, or no cell name | names it |
+| a second unnamed placement | asks to name the first by ft::check or ft::write, or to give -cell |
+| a kit without a place record | names its kit.tcl |
+| an unknown option, a missing or repeated option or value | names the option |
+
 ## ft::check CELL ?-tol um? ?-strict?
 
     ft::check pair_abba
@@ -839,6 +966,96 @@ not run signoff on the copies that these scripts make.
   units and the segments.
 - The ring is found as the tap diffusion in its band. A ring drawn elsewhere than FIXED_BBOX
   says is not found and fails as open.
+
+## ft::write CELL ?-gds? ?-lef? ?-spice?
+
+    ft::write amp_fc2 -gds -lef -spice
+
+ft::write writes CELL to disk under `build/<kit>/` of the current folder. Run from the project's
+root, that is the project's own build folder. Elsewhere it is a build folder in the current
+folder, which ft::write makes when it is missing. CELL may be any built cell, a primitive or a
+top cell of ft::place, and an unnamed placement is named CELL first (see ft::place).
+
+| file | written | contents |
+|---|---|---|
+| `build/<kit>/mag/*.mag` | always | the .mag tree: CELL and every cell under it but the kit's leaves |
+| `build/<kit>/CELL.gds` | with -gds | Magic's GDS of the whole hierarchy, leaves included |
+| `build/<kit>/CELL.spice` | with -spice | the netlist extracted from the written tree (`ext2spice lvs`, one subcircuit a cell) |
+| `build/<kit>/CELL.lef` | with -lef | Magic's LEF of CELL, one pin a port label |
+
+| option | default | allowed | meaning |
+|---|---|---|---|
+| -gds | off | no value | write CELL.gds |
+| -lef | off | no value | write CELL.lef |
+| -spice | off | no value | write CELL.spice |
+
+The options are declared in `write_options` of tcl/fathomtile/write.tcl. ft::write returns the
+files it wrote, relative to the current folder.
+
+### A write that fails leaves nothing
+
+Every file is written first into the scratch folder `build/<kit>/CELL.writing.PID/` (PID of the
+magic process), in this order: the .mag tree, the GDS, the netlist and the LEF. Only when every
+step has passed are the files renamed into their places, and the scratch folder is deleted. A
+step that fails deletes the scratch folder and leaves the files of an earlier write as they were.
+Before anything is written, each target must be a file or absent, so that a folder in the way
+fails at once. Because Magic reports a failed GDS or LEF write as a message and not as a Tcl
+error, each step checks that its file is there and not empty.
+
+After a write, Magic's cells name their files in `build/<kit>/mag/`. A failed write gives every
+cell back the file it had before (or none).
+
+### The .mag tree
+
+Magic saves every cell of the hierarchy that is not a leaf of the kit, children before their
+parents, so that the use lines between them name no folder. The use lines of the leaves name the
+kit's leaf folder relative to `build/<kit>/mag/`, which is `../../../kits/sky130A/leaf` when run
+from the project's root. Magic itself writes the leaf's path with the folders it shares with the
+parent's path cut off and no `..`, which reads back from nowhere, so ft::write rewrites those
+lines. A use line that names a folder for a cell that is not a leaf is an error. The tree reads
+back in a fresh magic that has only the kit's tech loaded and no search path:
+
+    tech load $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech
+    load build/sky130A/mag/amp_fc2.mag
+
+### The netlist
+
+The tree is extracted from the scratch folder by a magic of its own (`extract all`, then
+`ext2spice lvs`), with its extraction path in the scratch folder. A magic of its own reads the
+tree as written and starts clean. In the magic that built the layout, ext2spice leaves out the
+subcircuits that an earlier ext2spice run wrote, and after a GDS write it left out the instances
+of the pair and of the resistor array. Without an extraction path Magic writes each leaf's .ext
+into the kit's leaf folder, where it may write.
+
+### The LEF
+
+The LEF is Magic's `lef write` of CELL. It holds no date and no path, so that a committed copy
+can be held equal to a rebuilt one; write.lef.nodate looks for dates, times and paths in it, and
+write.lef.twice writes one cell into two folders and finds the LEFs equal byte for byte. The GDS
+is not held so, because Magic stamps the time of writing into it.
+
+-lef needs pins. CELL must have a port label at least, and every port label of CELL must lie on
+a metal layer of the kit record (`metals`, metal1 to metal5 on sky130A). A top cell that ft::place
+made has no port until ft::route labels the block's ports, so `ft::write CELL -lef` of it fails.
+
+The user's placement with one port label, written with -gds -lef -spice, took 1.8 s, of which the
+netlist's magic took about 1.5 s (commit f6b3c70, magic 8.3.629, 2026-12-22).
+
+### Errors
+
+| input | error |
+|---|---|
+| a call before ft::kit | asks for ft::kit |
+| CELL left out, or a first word that starts with `-` | the usage |
+| a name that cannot name a file (letters, digits, `_`, `.`, `+`, `-`) | names it |
+| a cell that is not in memory | names the cell |
+| a leaf of the kit | names its file |
+| -lef in a kit without metals | names its kit.tcl |
+| -lef of a cell without a port label, or with a port label on a layer that is no metal | names the cell, the ports and their layers |
+| a target that exists and is not a file | names it |
+| a .mag file that Magic did not write (a read-only cell) | names the file |
+| a GDS, LEF or netlist that Magic did not write, or an extraction that failed | names the file, or gives the extraction's last lines |
+| an unknown option, an option given twice | names the option |
 
 ## Ties, vias and ports of the pair
 
