@@ -1,11 +1,11 @@
 namespace eval ft {
     # option    default allowed meaning
     variable place_options {
-        -cell   {""     name    {the top cell; left unnamed (ft_placed) until ft::check or ft::write names it}}
+        -cell   {""     name    {the top cell; without it ft_placed, which ft::write CELL renames to CELL}}
         -rows   {""     rows    {rows of primitive names from the bottom up; default one row in the order of LIST}}
         -mirror {""     names   {blocks flipped about their own vertical axis}}
     }
-    # The name that an unnamed placement holds until ft::check or ft::write gives it theirs.
+    # The name that an unnamed placement holds until ft::PlacedTop gives it the caller's.
     variable unnamed ft_placed
 }
 
@@ -42,7 +42,7 @@ proc ft::place {args} {
     if {$top eq ""} {
         if {[cellname list exists $unnamed] ne "0"} {
             error "ft::place: an unnamed placement ($unnamed) is in memory already; name it with\
-                   ft::check CELL or ft::write CELL, or give this one -cell NAME"
+                   ft::write CELL (or ft::PlacedTop CELL), or give this one -cell NAME"
         }
         set top $unnamed
     } else {
@@ -188,7 +188,7 @@ proc ft::PlaceRows {names rows} {
         error "ft::place: -rows leaves out [join $missing {, }] of the list of primitives; every primitive\
                of the list must sit in one row"
     }
-    return $rows
+    return [lmap row $rows {list {*}$row}]
 }
 
 # The abutment box of primitive NAME (internal units), which holds its ring when it has one.
@@ -257,17 +257,17 @@ proc ft::PlaceBlock {name own box orient} {
     }
 }
 
-# CELL for ft::check and ft::write: when no cell CELL is in memory and an unnamed placement is,
-# the placement is renamed CELL. Returns CELL.
-proc ft::PlacedTop {cell} {
+# CELL for COMMAND (ft::write, ft::check): when no cell CELL is in memory and an unnamed
+# placement is, the placement is renamed CELL. Returns CELL.
+proc ft::PlacedTop {cell {command ft::place}} {
     variable unnamed
     if {[cellname list exists $cell] ne "0" || [cellname list exists $unnamed] eq "0"} {
         return $cell
     }
-    CheckNewName ft::place $cell
+    CheckNewName $command $cell
     cellname rename $unnamed $cell
     if {[cellname list exists $cell] eq "0"} {
-        error "ft::place: Magic did not rename the unnamed placement $unnamed to $cell"
+        error "$command: Magic did not rename the unnamed placement $unnamed to $cell"
     }
     return $cell
 }

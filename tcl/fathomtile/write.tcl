@@ -22,7 +22,7 @@ proc ft::write {args} {
     if {![regexp {^[A-Za-z0-9_][A-Za-z0-9_.+-]*$} $cell]} {
         error "ft::write: '$cell' cannot name a file of build/<kit> (letters, digits, '_', '.', '+', '-')"
     }
-    set cell [PlacedTop $cell]
+    set cell [PlacedTop $cell ft::write]
     if {[cellname list exists $cell] eq "0"} {
         error "ft::write: no cell named $cell is in memory; build it, or place its primitives with ft::place"
     }

@@ -356,7 +356,7 @@ test place.unnamed.second {a second unnamed placement is an error that asks to n
     ft::place $names
 } -body {
     set before [cells]
-    list [catch {ft::place $names} msg] [string match "*unnamed placement (ft_placed) is in memory already*ft::check CELL or ft::write CELL*-cell NAME*" $msg] \
+    list [catch {ft::place $names} msg] [string match "*unnamed placement (ft_placed) is in memory already*ft::write CELL*-cell NAME*" $msg] \
         [expr {[cells] eq $before}]
 } -cleanup {
     drop4 us ft_placed
@@ -473,7 +473,8 @@ test place.bad.editcell {ft::place gives back the edit cell it found, on success
 
 # KIT RECORD
 
-foreach key {grid spacing gap channel} {
+# Every key of the schema's place record, so that a key added to it is tested too.
+foreach key [dict keys [dict get $::ft::schema place]] {
     test place.kit.$key "a place record without $key fails at ft::kit and names the key" -body {
         set kit $::ft::kit
         dict unset kit place $key
@@ -618,10 +619,7 @@ test place.export {namespace import ft::* brings ft::place and ft::write} -body 
 
 # THE USER'S LINES
 
-# The user's lines of the README's block "Using the package", from `package require` on, run in
-# a fresh magic in folder DIR. Each line runs in turn; the first that fails stops the run. The
-# run prints 'stop LINE' and 'error MESSAGE' then, or 'whole' when every line ran, and the
-# verdict of ft::check and the files that ft::write left.
+# The user's lines: the README's block "Using the package", from `package require` on.
 proc user_lines {} {
     global root
     set h [open [file join $root README.md]]
@@ -640,6 +638,10 @@ proc user_lines {} {
     return $lines
 }
 
+# The user's lines run in a fresh magic in folder DIR, each in turn; the first that fails stops
+# the run. Returns the lines that the run prints: 'stop LINE' and 'error MESSAGE' then, or
+# 'whole' when every line ran, the lines of ft::check, and 'file NAME' for each file that
+# ft::write left in build/sky130A.
 proc run_user {dir} {
     set script [file join $dir user.tcl]
     set h [open $script w]

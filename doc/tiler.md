@@ -731,7 +731,7 @@ were. The edit cell found is given back.
 | a -rows that leaves out a primitive of LIST, adds one or holds an empty row | names the primitives |
 | a -mirror name that is not in LIST | names it |
 | a -cell name in memory, the name of a leaf or of a scratch cell, or no cell name | names it |
-| a second unnamed placement | asks to name the first by ft::check or ft::write, or to give -cell |
+| a second unnamed placement | asks to name the first by ft::write, or to give -cell |
 | a kit without a place record | names its kit.tcl |
 | an unknown option, a missing or repeated option or value | names the option |
 
