@@ -96,7 +96,7 @@ test write.files.all {-gds -lef -spice write CELL.gds, .lef and .spice in build/
 } -cleanup {
     back
     drop4 wf wf_top
-} -result {{build/sky130A/mag/wf_cc.mag build/sky130A/mag/wf_inp.mag build/sky130A/mag/wf_inp_ring.mag build/sky130A/mag/wf_ld.mag build/sky130A/mag/wf_rz.mag build/sky130A/mag/wf_top.mag build/sky130A/wf_top.gds build/sky130A/wf_top.lef build/sky130A/wf_top.spice} {sky130A/mag/wf_cc.mag sky130A/mag/wf_inp.mag sky130A/mag/wf_inp_ring.mag sky130A/mag/wf_ld.mag sky130A/mag/wf_rz.mag sky130A/mag/wf_top.mag sky130A/wf_top.gds sky130A/wf_top.lef sky130A/wf_top.spice}}
+} -result {{build/sky130A/mag/ft_via_1x2_via1_metal2.mag build/sky130A/mag/ft_via_2x1_via1_metal1.mag build/sky130A/mag/ft_via_2x2_via1.mag build/sky130A/mag/ft_via_2x6_via1.mag build/sky130A/mag/ft_via_3x2_via1.mag build/sky130A/mag/wf_cc.mag build/sky130A/mag/wf_inp.mag build/sky130A/mag/wf_inp_ring.mag build/sky130A/mag/wf_ld.mag build/sky130A/mag/wf_rz.mag build/sky130A/mag/wf_top.mag build/sky130A/wf_top.gds build/sky130A/wf_top.lef build/sky130A/wf_top.spice} {sky130A/mag/ft_via_1x2_via1_metal2.mag sky130A/mag/ft_via_2x1_via1_metal1.mag sky130A/mag/ft_via_2x2_via1.mag sky130A/mag/ft_via_2x6_via1.mag sky130A/mag/ft_via_3x2_via1.mag sky130A/mag/wf_cc.mag sky130A/mag/wf_inp.mag sky130A/mag/wf_inp_ring.mag sky130A/mag/wf_ld.mag sky130A/mag/wf_rz.mag sky130A/mag/wf_top.mag sky130A/wf_top.gds sky130A/wf_top.lef sky130A/wf_top.spice}}
 
 test write.files.contents {the GDS is a stream with the top cell, the LEF a macro with the pin, the netlist a subcircuit of the top cell with the primitives' devices} -setup {
     home write_home
@@ -136,7 +136,7 @@ test write.files.only {only the files asked for are written; the .mag tree alway
 } -cleanup {
     back
     drop wo_rz
-} -result {sky130A/mag/wo_rz.mag sky130A/wo_rz.gds}
+} -result {sky130A/mag/ft_via_2x6_via1.mag sky130A/mag/wo_rz.mag sky130A/wo_rz.gds}
 
 test write.files.again {a second write of the same cell replaces the files, and Magic's cells then name the .mag tree as their files} -setup {
     home write_home
@@ -151,7 +151,7 @@ test write.files.again {a second write of the same cell replaces the files, and 
 } -cleanup {
     back
     drop wa_rz
-} -match glob -result {{sky130A/mag/wa_rz.mag sky130A/wa_rz.gds sky130A/wa_rz.lef sky130A/wa_rz.spice} * * */kits/sky130A/leaf/res_xhigh_po_w1_seg}
+} -match glob -result {{sky130A/mag/ft_via_2x6_via1.mag sky130A/mag/wa_rz.mag sky130A/wa_rz.gds sky130A/wa_rz.lef sky130A/wa_rz.spice} * * */kits/sky130A/leaf/res_xhigh_po_w1_seg}
 
 test write.files.same {after a write the cell names its file in the .mag tree} -setup {
     home write_home
