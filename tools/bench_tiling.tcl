@@ -1,3 +1,45 @@
+namespace eval bench {
+    variable flat 1.25  ;# largest over smallest time a finger, at most
+    variable ratio 0.1  ;# fathom-tile's time over the generator's, at most
+}
+
+# The median of VALUES (numbers): the middle one of an odd count, the mean of the middle two of
+# an even count.
+proc bench::median {values} {
+    if {![llength $values]} { error "no values to take the median of" }
+    foreach v $values {
+        if {![string is double -strict $v]} { error "'$v' is not a number" }
+    }
+    set sorted [lsort -real $values]
+    set n [llength $sorted]
+    if {$n % 2} { return [lindex $sorted [expr {$n / 2}]] }
+    return [expr {([lindex $sorted [expr {$n / 2 - 1}]] + [lindex $sorted [expr {$n / 2}]]) / 2.0}]
+}
+
+# The largest of VALUES over the smallest; every value must be a positive number.
+proc bench::spread {values} {
+    if {![llength $values]} { error "no values to compare" }
+    foreach v $values {
+        if {![string is double -strict $v] || $v <= 0} { error "'$v' is not a positive number" }
+    }
+    return [expr {double([tcl::mathfunc::max {*}$values]) / [tcl::mathfunc::min {*}$values]}]
+}
+
+# The verdict lines of the table: the spread of MS_A_FINGER (ms a finger of each row) and the
+# largest of RATIOS, each against its bound.
+proc bench::verdict {ms_a_finger ratios} {
+    variable flat
+    variable ratio
+    set spread [spread $ms_a_finger]
+    set worst [tcl::mathfunc::max {*}$ratios]
+    list "time a finger, largest over smallest: [format %.3f $spread]\
+          ([expr {$spread <= $flat ? "met" : "not met"}]: at most $flat)" \
+         "ratio to the generator, largest: [format %.3f $worst]\
+          ([expr {$worst <= $ratio ? "met" : "not met"}]: at most $ratio)"
+}
+
+if {[info exists ::bench_procs_only]} return
+
 if {[catch {
     package require fathomtile
 
@@ -34,9 +76,13 @@ if {[catch {
     set dummies 2            ;# dummy fingers at each end of each row
     set tap psub
     set generator sky130::sky130_fd_pr__nfet_g5v0d10v5
-    set sizes {8 64 200 400 512} ;# fingers a device, small to large
+    set sizes {48 200 400 800} ;# fingers a device, small to large
+    set runs 3
     if {[info exists ::env(FT_BENCH_FINGERS)]} {
         set sizes $::env(FT_BENCH_FINGERS)
+    }
+    if {[info exists ::env(FT_BENCH_RUNS)]} {
+        set runs $::env(FT_BENCH_RUNS)
     }
     set table table.md       ;# written to the current folder
 
@@ -51,6 +97,9 @@ if {[catch {
         }
         set last $n
     }
+    if {![string is integer -strict $runs] || $runs < 1} {
+        error "FT_BENCH_RUNS must be a positive whole number, not '$runs'"
+    }
 
     # KIT AND GENERATOR
     ft::kit sky130A
@@ -63,64 +112,87 @@ if {[catch {
     cellname create bench
     load bench
 
-    set rows {}
-    foreach n $sizes {
-        set total [expr {2 * $n}]
+    # RUNS
+    # Each run builds every size once, small to large, so that a run's first build, which reads
+    # the leaf files, is one of the three of its size and not the median.
+    set times {}
+    set counts {}
+    for {set run 1} {$run <= $runs} {incr run} {
+        foreach n $sizes {
+            set total [expr {2 * $n}]
 
-        # fathom-tile
-        set t0 [::tcl::clock::milliseconds]
-        ft::pair pair_$total -dev $dev -w $w -l $l -fingers $n -pattern $pattern -dummies $dummies
-        set t1 [::tcl::clock::milliseconds]
-        ft::guardring pair_$total -tap $tap
-        set t2 [::tcl::clock::milliseconds]
-        load pair_$total
-        set built [list [property ft_fingers] [property ft_ring]]
-        load bench
-        if {$built ne [list $n $tap]} {
-            error "pair_$total: ft_fingers and ft_ring read '$built', not '$n $tap'"
-        }
+            # fathom-tile
+            set t0 [::tcl::clock::microseconds]
+            ft::pair pair_$total -dev $dev -w $w -l $l -fingers $n -pattern $pattern -dummies $dummies
+            set t1 [::tcl::clock::microseconds]
+            ft::guardring pair_$total -tap $tap
+            set t2 [::tcl::clock::microseconds]
+            load pair_$total
+            set built [list [property ft_fingers] [property ft_ring]]
+            load bench
+            set instances [expr {[llength [cellname list childinst pair_$total]]
+                                 + [llength [cellname list childinst pair_${total}_ring]]}]
+            if {$built ne [list $n $tap]} {
+                error "pair_$total: ft_fingers and ft_ring read '$built', not '$n $tap'"
+            }
 
-        # the kit's generator
-        set before [cellname list allcells]
-        cellname create gen_$total
-        load gen_$total
-        set t3 [::tcl::clock::milliseconds]
-        magic::gencell $generator dev w $w l $l nf $total guard 1
-        set made {}
-        foreach c [cellname list allcells] {
-            if {$c ni $before && $c ne "gen_$total"} { lappend made $c }
-        }
-        # Under -dnull, gencell draws the device cell but does not place it when the box was
-        # last set in another cell, because its getcell follows the box. The device is then
-        # placed here as the tiler places a leaf, and that time is counted with the generator's.
-        if {[llength $made] == 1 && [lindex $made 0] ni [cellname list children gen_$total]} {
-            getcell [lindex $made 0] child 0 0 parent 0 0
-        }
-        set t4 [::tcl::clock::milliseconds]
-        CheckGenerated gen_$total $made [dict create w $w l $l nf $total guard 1]
-        load bench
+            # the kit's generator
+            set before [cellname list allcells]
+            cellname create gen_$total
+            load gen_$total
+            set t3 [::tcl::clock::microseconds]
+            magic::gencell $generator dev w $w l $l nf $total guard 1
+            set made {}
+            foreach c [cellname list allcells] {
+                if {$c ni $before && $c ne "gen_$total"} { lappend made $c }
+            }
+            # Under -dnull, gencell draws the device cell but does not place it when the box was
+            # last set in another cell, because its getcell follows the box. The device is then
+            # placed here as the tiler places a leaf, and that time is counted with the generator's.
+            if {[llength $made] == 1 && [lindex $made 0] ni [cellname list children gen_$total]} {
+                getcell [lindex $made 0] child 0 0 parent 0 0
+            }
+            set t4 [::tcl::clock::microseconds]
+            CheckGenerated gen_$total $made [dict create w $w l $l nf $total guard 1]
+            load bench
 
-        lappend rows [list $total [expr {$t1 - $t0}] [expr {$t2 - $t1}] [expr {$t2 - $t0}] \
-                          [expr {$t4 - $t3}]]
+            foreach {key value} [list pair [expr {$t1 - $t0}] ring [expr {$t2 - $t1}] \
+                                      tile [expr {$t2 - $t0}] generator [expr {$t4 - $t3}]] {
+                dict lappend times $total $key [expr {$value / 1000.0}]
+            }
+            dict set counts $total $instances
 
-        # Each row is deleted once it is timed, so that every row starts with the same cells in
-        # memory (the bench cell and the leaves).
-        foreach c [list pair_$total pair_${total}_ring gen_$total {*}$made] {
-            cellname delete $c -noprompt
+            # Each build is deleted once it is timed, so that every build starts with the same
+            # cells in memory (the bench cell, the leaves and the via cells).
+            foreach c [list pair_$total pair_${total}_ring gen_$total {*}$made] {
+                cellname delete $c -noprompt
+            }
         }
     }
 
     # TABLE
     set lines {}
-    lappend lines "| fingers | pair ms | ring ms | fathom-tile ms | generator ms | ratio | fathom-tile us a finger |"
-    lappend lines "|---:|---:|---:|---:|---:|---:|---:|"
-    foreach r $rows {
-        lassign $r total pair ring sum gen
-        set ratio "n/a (generator under 1 ms)"
-        if {$gen > 0} { set ratio [format %.2f [expr {double($sum) / $gen}]] }
-        set each [format %.0f [expr {1000.0 * $sum / $total}]]
-        lappend lines "| $total | $pair | $ring | $sum | $gen | $ratio | $each |"
+    lappend lines "| fingers | instances | pair ms | ring ms | fathom-tile ms | generator ms | ratio | fathom-tile ms a finger |"
+    lappend lines "|---:|---:|---:|---:|---:|---:|---:|---:|"
+    set each {}
+    set ratios {}
+    dict for {total record} $times {
+        set median {}
+        foreach key {pair ring tile generator} {
+            dict set median $key [bench::median [lmap {k v} $record {expr {$k eq $key ? $v : [continue]}}]]
+        }
+        set tile [dict get $median tile]
+        if {[dict get $median generator] <= 0} {
+            error "the generator's time at $total fingers is [dict get $median generator] ms; no ratio can be taken"
+        }
+        set ratio [expr {$tile / [dict get $median generator]}]
+        lappend each [expr {$tile / $total}]
+        lappend ratios $ratio
+        lappend lines [format "| %d | %d | %.1f | %.1f | %.1f | %.1f | %.3f | %.3f |" $total [dict get $counts $total] \
+                           [dict get $median pair] [dict get $median ring] $tile [dict get $median generator] $ratio \
+                           [lindex $each end]]
     }
+    lappend lines "" "Medians of $runs runs." {*}[bench::verdict $each $ratios]
     set h [open $table w]
     puts $h [join $lines \n]
     close $h
