@@ -2,8 +2,15 @@
 
 We time the tiler against the device generator of the kit, for the same device at the same
 finger count, on one machine and in one Magic process. The benchmark is
-`tools/bench_tiling.tcl`, run by `make bench`. It has no pass or fail bar. It exits 1 when any
-build fails, and then `make bench` prints the log.
+`tools/bench_tiling.tcl`, run by `make bench`. It exits 1 when any build fails, and then
+`make bench` prints the log. It is not part of `make test`.
+
+We expect two things of the tiler, and the benchmark prints each as met or not met under its
+table:
+
+- its time a finger is flat within 25% from 96 to 1600 fingers (the largest time a finger over
+  the smallest is at most 1.25), so that tiling time grows linearly with the finger count;
+- it takes at most 0.1 of the generator's time at every row.
 
 ## What is built
 
@@ -25,23 +32,28 @@ default, which draws contacts on all four sides of its ring and full metal over 
 | nf | N | fingers of the one device |
 | guard | 1 | the generator's own substrate guard ring is drawn |
 
-The rows are N = 16, 128, 400, 800 and 1024, built from small to large, each in a fresh cell.
-Every row's cells are deleted once it is timed, so that each row starts with the bench cell
-and the leaves in memory. `FT_BENCH_FINGERS` (fingers a device, ascending, such as
-`FT_BENCH_FINGERS="8 64" make bench`) runs other sizes.
+The rows are N = 96, 400, 800 and 1600. A run builds every row once, from small to large, and
+the benchmark makes three runs in one Magic process; each figure of the table is the median of
+its three. Only the first build of a process reads the leaf files, so that cost falls on one of
+the three builds of the smallest row and not on its median. Every build is deleted once it is
+timed, so that each starts with the bench cell, the leaves and the via cells in memory.
+`FT_BENCH_FINGERS` (fingers a device, ascending, such as `FT_BENCH_FINGERS="8 64" make bench`)
+runs other sizes, and `FT_BENCH_RUNS` another count of runs.
 
 ## How it is timed
 
-Magic's Tcl has no `clock` command, so each call is timed with `::tcl::clock::milliseconds`.
+Each call is timed with `::tcl::clock::microseconds`, because Magic's Tcl has no `clock`
+command.
 
-| column | what is timed |
+| column | what it gives |
 |---|---|
+| instances | the instances of the pair and of its ring together (leaves and via cells) |
 | pair ms | `ft::pair` |
 | ring ms | `ft::guardring` |
 | fathom-tile ms | both, from the start of `ft::pair` to the end of `ft::guardring` |
 | generator ms | `magic::gencell`, and the `getcell` that places its cell when gencell does not |
 | ratio | fathom-tile ms / generator ms |
-| fathom-tile us a finger | fathom-tile ms / N, in microseconds |
+| fathom-tile ms a finger | fathom-tile ms / N |
 
 Under `-dnull`, gencell draws its device cell but does not place it when Magic's box was last
 set in another cell, because its `getcell` follows the box. The script then places the cell
@@ -62,13 +74,66 @@ writes to `build/bench/table.md`.
 
 The two builds do not draw the same layout. The pair is two devices of N/2 fingers with 8 dummy
 fingers (not counted in N), metal2 straps, metal1 spines and tap strips, placed as leaf
-instances. The generator's cell is one device of N fingers with its ring, painted flat. The ratio
-compares the cost of the same finger count at one W and L, not of equal layouts.
+instances and via cells. The generator's cell is one device of N fingers with its ring, painted
+flat. The ratio compares the cost of the same finger count at one W and L, not of equal layouts.
 
-At 16 fingers the fixed cost of each call weighs most, so the time a finger is above that of
-the second row. Only the first row pays for reading the leaf files, which costs 2 to 3 ms. A
-copy of the script without its ascending check, run at 478f4d4 with `FT_BENCH_FINGERS="8 8 8 64"`,
-built the 16 fingers in 18, 16 and 15 ms with fathom-tile.
+## Run at dc0a747
+
+The tiler writes each pair and each ring as .mag text that Magic reads once, and the pads and
+cuts of every crossing are an instance of a via cell (doc/tiler.md, How a tiled cell is
+written). `make bench` at commit dc0a747, 2026-12-22, nproc 8, with other simulations running
+on the machine (load average 2.4 to 4.3):
+
+| fingers | instances | pair ms | ring ms | fathom-tile ms | generator ms | ratio | fathom-tile ms a finger |
+|---:|---:|---:|---:|---:|---:|---:|---:|
+| 96 | 950 | 13.3 | 11.8 | 25.1 | 480.6 | 0.052 | 0.261 |
+| 400 | 3321 | 44.2 | 37.3 | 81.4 | 3046.0 | 0.027 | 0.204 |
+| 800 | 6441 | 80.2 | 59.6 | 139.8 | 6142.1 | 0.023 | 0.175 |
+| 1600 | 12681 | 163.9 | 124.2 | 288.0 | 19396.5 | 0.015 | 0.180 |
+
+    Medians of 3 runs.
+    time a finger, largest over smallest: 1.495 (not met: at most 1.25)
+    ratio to the generator, largest: 0.052 (met: at most 0.1)
+
+The ratio is met at every row. A run of the same commit made an hour earlier, at a lower load,
+gave 0.256, 0.181, 0.165 and 0.169 ms a finger and ratios of 0.058 and less.
+
+For comparison, the script of dc0a747 run on the package of 2666509, whose tiler placed and
+painted by commands (the same day, load average 1.8 to 3.4):
+
+| fingers | instances | pair ms | ring ms | fathom-tile ms | generator ms | ratio | fathom-tile ms a finger |
+|---:|---:|---:|---:|---:|---:|---:|---:|
+| 96 | 732 | 74.3 | 68.6 | 142.7 | 386.0 | 0.370 | 1.486 |
+| 400 | 2495 | 349.8 | 326.5 | 676.3 | 1985.0 | 0.341 | 1.691 |
+| 800 | 4815 | 956.4 | 891.0 | 1847.4 | 5726.2 | 0.323 | 2.309 |
+| 1600 | 9455 | 3174.8 | 3068.2 | 6242.9 | 22712.6 | 0.275 | 3.902 |
+
+Its instances hold no via cells: it painted the pads and cuts of each crossing into the cell.
+
+The time a finger is not flat within 25%. It is 0.261 ms at 96 fingers against 0.175 ms at 800,
+1.49 times as much. The time grows linearly with the count of instances: it is 26.4, 24.5,
+21.7 and 22.7 us an instance over the four rows. The count of instances does not grow in
+proportion to the fingers, though. The cell of 96 fingers holds 9.9 instances a finger and the
+cell of 1600 fingers 7.9, because the ring's vertical sides and corners, the dummies and end
+leaves at the row ends and the spines' vias are the same at every finger count. So the row of
+96 fingers carries 25% more instances a finger before anything else, and the fixed cost of the
+two calls comes on top. A linear tiler on this layout meets the expectation only with no fixed
+cost at all. We keep the expectation as it is and report it as not met.
+
+Where the time goes, from one build of each size at dc0a747 with the ft:: procedures and
+Magic's `load` timed (the same day, a profile outside the benchmark, so its totals differ a
+little from the table's):
+
+| part | 96 fingers | 1600 fingers |
+|---|---:|---:|
+| composing the uses and rects in Tcl (DrawPair and DrawRing) | 12.0 ms | 170.0 ms |
+| Magic reading the two texts | 5.4 ms | 73.5 ms |
+| writing the texts (SheetText and WriteText) | 1.4 ms | 16.6 ms |
+| the rest: options, leaf checks, the temporary folder, the loads that give the edit cell back, the ring placed into the pair, the sheet freed | 5.9 ms | 40.2 ms |
+| total | 24.7 ms | 300.3 ms |
+
+The ring is placed into the pair with one `getcell`, which walks the pair's instances once: 0.4
+ms at 96 fingers and 6.9 ms at 1600.
 
 ## Run at 7086aa6
 
