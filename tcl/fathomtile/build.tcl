@@ -150,9 +150,9 @@ proc ft::Via {via xc yc} {
 
 # WRITING
 
-# The sheet as the .mag text of cell NAME, stamped STAMP. STAMPS and BOXES give each child's
-# timestamp and bounding box, as Magic records them in a use.
-proc ft::SheetText {kit name stamp stamps boxes} {
+# The sheet as .mag text, stamped STAMP. STAMPS and BOXES give each child's timestamp and
+# bounding box, as Magic records them in a use.
+proc ft::SheetText {kit stamp stamps boxes} {
     variable sheet
     set text "magic\ntech [dict get $kit tech]\nmagscale [join [dict get $kit scalegrid]]\ntimestamp $stamp\n"
     foreach layer [lsort $sheet(layers)] {
@@ -252,7 +252,7 @@ proc ft::WriteSheet {kit name} {
 
         # the cell
         set file [file join $folder $name.mag]
-        WriteText $file [SheetText $kit $name $stamp $stamps $boxes]
+        WriteText $file [SheetText $kit $stamp $stamps $boxes]
         load $file
         if {[cellname list window] ne $name} {
             error "Magic did not read $name from its text"
