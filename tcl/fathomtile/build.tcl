@@ -570,7 +570,6 @@ proc ft::DrawStrip {kit strip y row_x0 row_width width} {
     set surround [U [dict get $route via_surround]]
     lassign [dict get $strip strip_cuts] along across
     set strip_via_x [expr {$cut + ($along - 1) * $cut_pitch}]
-    set strip_via_y [expr {$cut + ($across - 1) * $cut_pitch}]
     set bridge_half [BridgeHalf $kit $strip]
     set strip_height [U [dict get $strip width]]
     set strip_pitch [U [dict get $strip pitch]]
