@@ -338,9 +338,43 @@ def test_cascodes_as_one_mirror_fail(found):
 
 
 def test_a_call_that_splits_does_not_tile():
+    """15:15 of W 4 um splits into fingers of 1 um, whose pfet leaf of L 2 um is drawn."""
+    reading = size.read_calls(["mirror -dev pfet_g5v0d10v5 -w 4 -l 2 -ratio 15:15 -dummies 2"])[0]
+    devices = [dict(fingers=30, finger_w=2.0)] * 2
+    assert size.tiles(reading, devices) == "its units split into fingers of 1 um"
+
+
+def test_a_split_into_leaves_not_drawn_names_the_leaf():
     reading = size.read_calls(["mirror -dev pfet_g5v0d10v5 -w 12 -l 4 -ratio 15:15 -dummies 2"])[0]
-    devices = [dict(fingers=30, finger_w=6.0)] * 2
-    assert size.tiles(reading, devices) == "its units split into fingers of 3 um"
+    assert "needs the leaf pfet_g5v0d10v5_w3_l4_finger" in reading["error"]
+
+
+def test_a_single_device_of_one_finger_is_one_finger():
+    reading = size.read_calls(["mirror -dev pfet_g5v0d10v5 -w 6 -l 4 -ratio 1 -dummies 2"])[0]
+    assert (reading["fingers"], reading["finger_w"], reading["family"], reading["drawn"]) == (
+        [1], "6", "pfet_g5v0d10v5_w6_l4", True)
+    assert size.tiles(reading, [dict(fingers=1, finger_w=6.0)]) == ""
+
+
+def test_a_single_device_of_an_odd_count_is_its_fingers():
+    reading = size.read_calls(["mirror -dev nfet_g5v0d10v5 -w 6 -l 1 -ratio 3 -dummies 2"])[0]
+    assert (reading["split"], reading["fingers"], reading["finger_w"]) == (0, [3], "6")
+    assert size.tiles(reading, [dict(fingers=2, finger_w=6.0)]) == (
+        "it tiles fingers [3] of 6 um, the sizes have [2] of 6 um")
+
+
+def test_a_single_device_of_leaves_still_to_draw_takes_the_budgets_finger():
+    """pfet L 2 um has leaves of W 1 um only: the budget's 6 um is read as planned, not drawn,
+    and neither 18 um nor the drawn 1 um is taken."""
+    reading = size.read_calls(["mirror -dev pfet_g5v0d10v5 -w 6 -l 2 -ratio 3 -dummies 2"])[0]
+    assert (reading["fingers"], reading["finger_w"], reading["family"], reading["drawn"]) == (
+        [3], "6", "pfet_g5v0d10v5_w6_l2", False)
+
+
+def test_a_single_device_of_no_leaf_width_is_an_error():
+    """5 um is no leaf's width, nor any of its divisors, and not the budget's finger."""
+    reading = size.read_calls(["mirror -dev nfet_g5v0d10v5 -w 5 -l 1 -ratio 1 -dummies 2"])[0]
+    assert "no drawn finger leaf's width divides it" in reading["error"]
 
 
 def test_a_bad_call_is_an_error():
@@ -420,7 +454,7 @@ def test_the_least_count_that_tiles_is_taken(monkeypatch):
         def reader(calls, tiling=tiling):
             out = []
             for call in calls:
-                n = 2 * int(call.split()[8])
+                n = int(call.split()[8])
                 out.append({"split": 0, "finger_w": "6", "fingers": [n], "order": "1", "family": "f",
                             "drawn": False} if n in tiling else {"error": "no"})
             return out
@@ -433,6 +467,41 @@ def test_no_count_that_tiles_is_an_error(monkeypatch):
     with pytest.raises(size.HandoverError, match=r"x: no count of unit from 3 to 20 fingers tiles \(no\)"):
         snapped(monkeypatch, one, {"unit": nfet(3, 10e-6)}, {},
                 lambda calls: [{"error": "no"} for _ in calls])
+
+
+def test_a_single_device_keeps_its_one_finger(monkeypatch):
+    one = {"x": dict(command="mirror", devices=[("x", "unit")])}
+    for fingers in (1, 3):
+        counts, built = snapped(monkeypatch, one, {"unit": nfet(fingers, 10e-6)}, {})
+        assert counts == {"unit": fingers}
+        assert built["x"]["call"] == (f"mirror -dev nfet_g5v0d10v5 -w 6 -l 2 -ratio {fingers} "
+                                      "-dummies 2")
+
+
+def test_a_copy_of_an_earlier_primitive_takes_its_snapped_finger_current(monkeypatch):
+    """unit rises from 2 to 4 fingers at 10 uA for o's 15 uA (4:6 fingers), so y's 25 uA is
+    10 fingers of 2.5 uA, not 5 of 5 uA."""
+    two = {"x": dict(command="mirror", devices=[("x", "unit"), ("o", "o")]),
+           "y": dict(command="mirror", devices=[("y", "y")])}
+    counts, built = snapped(monkeypatch, two, {"unit": nfet(2, 10e-6)},
+                            {"o": copies(15), "y": copies(25)})
+    assert counts == {"unit": 4, "o": 6, "y": 10}
+    assert built["y"]["call"] == "mirror -dev nfet_g5v0d10v5 -w 6 -l 2 -ratio 10 -dummies 2"
+
+
+def test_a_copy_of_a_later_primitive_is_an_error(monkeypatch):
+    two = {"y": dict(command="mirror", devices=[("y", "y")]),
+           "x": dict(command="mirror", devices=[("x", "unit")])}
+    with pytest.raises(size.HandoverError, match=r"y: every device copies another \(unit\), but not "
+                                                 "the one free device of an earlier primitive"):
+        snapped(monkeypatch, two, {"unit": nfet(2, 10e-6)}, {"y": copies(25)})
+
+
+def test_a_copy_of_an_earlier_primitive_in_no_whole_count_is_an_error(monkeypatch):
+    two = {"x": dict(command="mirror", devices=[("x", "unit")]),
+           "y": dict(command="mirror", devices=[("y", "y")])}
+    with pytest.raises(size.HandoverError, match=r"y: no count of unit from 2 to 2 fingers tiles"):
+        snapped(monkeypatch, two, {"unit": nfet(2, 10e-6)}, {"y": copies(12)})
 
 
 def test_a_copy_of_another_primitive_is_an_error(monkeypatch):

@@ -45,7 +45,7 @@ BUDGET = {
     "i_tail": 80e-6,       # M0; 40 uA in each input device
     "i_casc": 40e-6,       # each cascode branch M5/M7 and M6/M8
     "i_out": 200e-6,       # M11 and M12
-    "i_bias": 150e-6,      # the bias branches of the schematic to vss: nb_fold 40, nb_pcas 30, nb_load 20, nb_cbn 30, cbn_level 30 uA
+    "i_bias": 135e-6,      # the bias branches of the schematic to vss: nb_fold 40, nb_pcas 15, nb_load 20, nb_cbn 30, cbn_level 30 uA
     "cc": 9e-12,           # Miller capacitor
     "rz_gm2": 2.2,         # Rz = rz_gm2 / gm11 at tt: the zero in the left half plane
     "cl": 10e-12,          # the specification's load, with
@@ -64,17 +64,24 @@ BUDGET = {
         "ncas": dict(dev=N, L=1.0, gmid=12.0, i=("i_casc", 1.0), area=0, vds=0.4, vsb=0.4),
         "sink": dict(dev=N, L=2.0, gmid=6.0, i=("i_casc", 1.0), area=40, vds=0.4, vsb=0.0),
         "out": dict(dev=N, L=0.5, gmid=12.0, i=("i_out", 1.0), area=0, vds=1.5, vsb=0.0),
-        "load": dict(dev=P, L=1.0, gmid=10.0, i=("i_out", 1.0), area=0, vds=1.5, vsb=0.0),
+        # ld_out's gate is ld_ref's (vbl), so the load copies ld_ref's finger current: a single
+        # device could take any count, and 39 fingers would carry 195 uA
+        "load": dict(dev=P, L=1.0, gmid=9.5, i=("i_out", 1.0), area=0, vds=1.5, vsb=0.0,
+                     copies="ld_ref"),
         # Bias branches from the reference. A device with "copies" takes the finger current of
         # the device it names (same L, same gate), so its count is a whole mirror ratio.
-        # The diodes cbp_diode, cbn_level and cbn_replica were one finger each, and the tiler's
-        # least device is a unit of two. They take two fingers at the current density of one,
-        # so that the gate voltages they set stay, and their branches carry twice the current
-        # (nb_pcas, ld_level, ld_replica, and nb_cbn with the follower's 10 uA). ld_ref doubles
-        # with them at its own density, so that ld_level tiles and ld_out keeps its current.
+        # The diodes cbp_diode, cbn_level and cbn_replica set their gate voltages at the density
+        # of one finger. A single device of one finger tiles, so cbp_diode has one finger and
+        # nb_pcas 15 uA (3 units of nb). cbn_level and cbn_replica keep two fingers and their
+        # branches twice the current (ld_level 30, ld_replica 20, nb_cbn 30 uA with the
+        # follower's 10), because the ld mirror cannot feed them 15 and 10 uA. At ld_ref's
+        # 5 uA a finger, which is also ld_out's, ld_level would be 3 fingers, not whole units
+        # of two, and with ld_level at 3 units ld_replica's one unit is a second odd count,
+        # which splits the units into leaves of W 3 um that are not drawn. Both tile only at
+        # half that finger current, and ld_out would then take 80 fingers for its 200 uA.
         "nb_fold": dict(dev=N, L=2.0, gmid=8.0, i=("ibias", 4.0), area=0, vds=1.5, vsb=0.0,
                         copies="bias"),
-        "nb_pcas": dict(dev=N, L=2.0, gmid=8.0, i=("ibias", 3.0), area=0, vds=1.5, vsb=0.0,
+        "nb_pcas": dict(dev=N, L=2.0, gmid=8.0, i=("ibias", 1.5), area=0, vds=1.5, vsb=0.0,
                         copies="bias"),
         "nb_load": dict(dev=N, L=2.0, gmid=8.0, i=("ibias", 2.0), area=0, vds=2.2, vsb=0.0,
                         copies="bias"),
@@ -89,7 +96,7 @@ BUDGET = {
                            copies="ld_ref"),
         # pfet cascode bias: one diode at a high density, so that the folding sources keep
         # about 0.5 V
-        "cbp_diode": dict(dev=P, L=4.0, gmid=2.0, i=("ibias", 3.0), area=0, vds=2.2, vsb=0.0),
+        "cbp_diode": dict(dev=P, L=4.0, gmid=2.0, i=("ibias", 1.5), area=0, vds=2.2, vsb=0.0),
         # nfet cascode bias: vbnc is a replica cascode at the cascodes' source voltage over a
         # follower that holds vrep one level-diode VGS below vlevel. The follower runs in weak
         # inversion, where gm/ID hardly moves with W: 16.15 gives 7.6 fingers, rounded to 8.
@@ -304,8 +311,22 @@ foreach file {kit build tile pair mirror} {
 }
 set kit [ft::ReadKit $kit_name $kit_file]
 
+# The finger leaf of WIDTH where it is drawn. ft::tile::mirror refuses a leaf that is not, and
+# the hand-over needs the tiling of leaves still to draw as well, so a leaf of the budget's
+# finger width that is not drawn answers kit.tcl, a file that exists; whether the leaves are
+# drawn is looked for in read_call. Any other width answers its own file, so a single device
+# takes the finger width that the tiler will give it.
+proc leaf_file {stem length width} {
+    global kit kit_file finger_w
+    set file [file join [dict get $kit leafdir] ${stem}_w[ft::SizeName $width]_l${length}_finger.mag]
+    if {![file readable $file] && $width == $finger_w} {
+        return $kit_file
+    }
+    return $file
+}
+
 proc read_call {call} {
-    global kit kit_file
+    global kit
     set command [lindex $call 0]
     switch -- $command {
         pair {
@@ -316,11 +337,9 @@ proc read_call {call} {
         }
         mirror {
             set options [ft::Options ft::mirror $ft::mirror_options $kit [lrange $call 1 end]]
-            # ft::tile::mirror refuses a finger leaf that is not drawn, and the hand-over needs
-            # the tiling of leaves still to draw as well. The leaf callback therefore returns
-            # kit.tcl, a file that exists, and the leaves are looked for below.
+            set stem [dict get $kit devices [dict get $options -dev] stem]
             set tiling [ft::tile::mirror [dict get $options -ratio] [dict get $options -w]\
-                            [list apply {{file width} {set file}} $kit_file]]
+                            [list leaf_file $stem [ft::SizeName [dict get $options -l]]]]
         }
         default {
             error "no command ft::$command among the primitives that the hand-over writes"
@@ -366,6 +385,7 @@ def read_calls(calls):
             raise HandoverError(f"'{text}' holds a brace, backslash or newline, which the Tcl "
                                 "script cannot quote")
     script = (f"set tiler {{{TILER}}}\nset kit_name {KIT}\nset kit_file {{{KIT_FILE}}}\n"
+              f"set finger_w {number(BUDGET['finger_w'])}\n"
               f"set calls {{{' '.join('{' + c + '}' for c in calls)}}}\n" + READ_CALLS)
     try:
         r = subprocess.run([TCLSH], input=script, capture_output=True, text=True, timeout=120)
@@ -411,7 +431,11 @@ def call_of(name, primitive, devices):
             return None
         return (f"pair {head} -w {number(first['finger_w'])} -l {number(first['L'])} "
                 f"-fingers {first['fingers']} -pattern {primitive['pattern']} -dummies {DUMMIES}")
-    # a mirror's unit is two fingers around its own drain
+    # A single device is plain fingers, any count; a mirror's unit is two fingers around its
+    # own drain.
+    if len(devices) == 1:
+        return (f"mirror {head} -w {number(first['finger_w'])} -l {number(first['L'])} "
+                f"-ratio {first['fingers']} -dummies {DUMMIES}")
     if any(s["fingers"] % 2 for s in devices):
         return None
     ratio = ":".join(str(s["fingers"] // 2) for s in devices)
@@ -436,7 +460,8 @@ def snap(sizes, entries, b, reader):
     """Raises every count to the least that the tiler tiles, in place, and returns the
     primitives as the tiler reads them. In each primitive one device copies no other (the free
     one); its count rises from its own, and the copies follow with whole counts, so every
-    current stays."""
+    current stays. A primitive whose devices all copy the free device of an earlier one takes
+    that device's final finger current."""
     primitives = {}
     fixed = {}
     instances = [i for p in PRIMITIVES.values() for i, _ in p["devices"]]
@@ -449,6 +474,12 @@ def snap(sizes, entries, b, reader):
         if unknown:
             raise HandoverError(f"{name}: the sizes have no device {', '.join(unknown)}")
         free = [r for r in roles if "copies" not in entries.get(r, {})]
+        if not free:
+            anchors = sorted({entries[r]["copies"] for r in roles})
+            if len(anchors) != 1 or anchors[0] not in fixed:
+                raise HandoverError(f"{name}: every device copies another ({', '.join(anchors)}), "
+                                    "but not the one free device of an earlier primitive")
+            free = anchors
         if len(free) != 1:
             raise HandoverError(f"{name}: {len(free)} of its devices copy no other, not one")
         free = free[0]
