@@ -125,16 +125,26 @@ def test_judge_at_the_limit(value, lo, hi, verdict):
 
 
 def test_budget_just_past_a_limit_is_a_miss(lut, tmp_path, monkeypatch, capsys):
-    """A second-stage current that puts the supply current 0.1 uA over 600 uA prints a MISS."""
+    """Bias branches that put the supply current 0.1 uA over 600 uA print a MISS. (The second
+    stage's current cannot be the knob: the load copies ld_ref's 5 uA a finger.)"""
     b = copy.deepcopy(size.BUDGET)
-    rest = b["ibias"] + b["i_bias"] + b["i_tail"] + 2 * b["i_casc"]
-    b["i_out"] = 600.1e-6 - rest
+    rest = b["ibias"] + b["i_out"] + b["i_tail"] + 2 * b["i_casc"]
+    b["i_bias"] = 600.1e-6 - rest
     monkeypatch.setattr(size, "BUDGET", b)
     r = size.run(LUT, str(tmp_path / "s.json"))
     row = [e for e in r["estimates"] if e["figure"] == "idd_ua"][0]
     assert row["worst"] == pytest.approx(600.1)
     assert row["verdict"] == "MISS"
     assert "MISS supply_current: 600 at" in capsys.readouterr().out
+
+
+def test_a_second_stage_current_off_the_loads_fingers_is_an_error(lut, tmp_path, monkeypatch):
+    """201 uA is 40.2 fingers of ld_ref's 5 uA, which ld_out cannot copy."""
+    b = copy.deepcopy(size.BUDGET)
+    b["i_out"] = 201e-6
+    monkeypatch.setattr(size, "BUDGET", b)
+    with pytest.raises(size.HandoverError, match="ld_out: no count of ld_ref from 4 to 4 fingers"):
+        size.run(LUT, str(tmp_path / "s.json"), quiet=True)
 
 
 # --- missing and garbled tables -----------------------------------------------------------------------

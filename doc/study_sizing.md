@@ -55,12 +55,12 @@ the same as in the earlier run at f2a8bf6, whose table had five corners.
 | output M11 | nfet | 0.5 | 10 | 30 | 200 | 12.3 | 2468 | nfet_g5v0d10v5_w6_l0p5 |
 | load M12 | pfet | 1 | 40 | 240 | 200 | 10.2 | 2034 | pfet_g5v0d10v5_w6_l1 |
 
-The table is of size.py at 53f9fff (2026-12-22), after the hand-over to the tiler snapped the
-tail, its diode, the folding sources and the load to counts that tile (section "Hand-over to
-the tiler"). Cc is 47 units of cap_mim_m3_1 of 9.64 x 9.64 um (9.01 pF by the model card) and
+The table is of size.py at ccdf8ba (2026-12-22), after the hand-over to the tiler snapped the
+tail, its diode and the folding sources to counts that tile, and with the load copying ld_ref's
+finger current (section "Hand-over to the tiler"). Cc is 47 units of cap_mim_m3_1 of 9.64 x 9.64 um (9.01 pF by the model card) and
 Rz two res_xhigh_po segments of W 1, L 0.825 um in parallel (891 ohm), as ft::caparray and
-ft::resarray build them; Rz was chosen as 2.2/gm11 at tt. Supply current 520 uA: the 10 uA
-reference, 150 uA of bias branches (the schematic's), 2 x 80 uA in the folding sources and 200 uA
+ft::resarray build them; Rz was chosen as 2.2/gm11 at tt. Supply current 505 uA: the 10 uA
+reference, 135 uA of bias branches (the schematic's), 2 x 80 uA in the folding sources and 200 uA
 in the second stage. The leaves of every family in the table are drawn on sky130A
 (leaves_drawn in sizes_sky130.json).
 
@@ -111,12 +111,12 @@ One row per row of the specification: the estimate at tt and at its worst of the
 | pm | binding | 81.8 deg | 62.8 deg | ss_rclow_3v0_125 | >= 55 deg | 7.8 deg |
 | noise | binding | 18.3 nV/rtHz | 22.1 nV/rtHz | fs_3v6_125 | <= 30 nV/rtHz | 7.9 nV/rtHz |
 | offset | binding | 3.23 mV (3 sigma) | same | tt, mismatch | <= 5 mV | 1.8 mV |
-| supply_current | binding | 520 uA | 520 uA | every corner | <= 600 uA | 80 uA |
+| supply_current | binding | 505 uA | 505 uA | every corner | <= 600 uA | 95 uA |
 | model_gain, model_ugf, model_swing | binding | not estimated: they compare the macromodel with the transistor level, which come later | | | | |
 | psrr | stretch | 62.8 dB | 59.3 dB | ss_3v0_125 | >= 60 dB | MISS by 0.7 dB |
 | swing_low | stretch | 0.19 V | 0.25 V | ss_rclow_3v6_125 | <= 0.3 V | 0.05 V |
 | swing_high | stretch | 0.20 V | 0.24 V | ss_rclow_3v6_125 | <= 0.3 V | 0.06 V |
-| area | stretch | 36 000 um2 | same | layout | < 40 000 um2 | 4 000 um2 |
+| area | stretch | 35 300 um2 | same | layout | < 40 000 um2 | 4 700 um2 |
 | noise_vs_hand | stretch | not estimated: a figure of the noise bench | | | | |
 | k2, w2, w2_tt | stretch (shaper2) | not estimated here (architecture section 7) | | | | |
 
@@ -165,7 +165,7 @@ device, as chosen here, rejects vdd better than the loop gain alone suggests) de
 the stretch row is met. The psrr bench on the schematic meets it at every corner (section
 "The supply rejection bench").
 
-The table is of the run at 53f9fff (2026-12-22), which counts the schematic's 150 uA of bias
+The table is of the run at ccdf8ba (2026-12-22), which counts the schematic's 135 uA of bias
 branches and its twelve bias devices and the counts that the hand-over snapped. Against the run
 at d6c799d the supply current, the area, the gain (+0.4 dB), PM (-0.1 deg) and the tail's headroom moved.
 
@@ -228,7 +228,9 @@ test_loop_second, one thread, at dea0548).
 This section is the design as first drawn (run f8d9d5d). The hand-over to the tiler doubled the
 diode of each branch that had one finger, and with it the branch (nb_pcas and ld_level 30 uA,
 ld_replica 20 uA, nb_cbn 30 uA, nb_load and ld_ref 20 uA), and snapped nb_ref to 4 fingers and the
-tail to 32; the bias branches now draw 150 uA ("The bias diodes" below). The topology is the same.
+tail to 32; the bias branches drew 150 uA ("The bias diodes" below). Since single devices of
+any finger count tile, cbp_diode is one finger again and nb_pcas carries 15 uA, so the bias
+branches draw 135 uA ("Single devices of any finger count" below). The topology is the same.
 
 Every bias current is mirrored from the 10 uA reference through the diode nb_ref (nfet, L 2
 um, two fingers of 6 um, 5 uA a finger).
@@ -595,21 +597,23 @@ binding. Every call has `-dummies 2`.
 | primitive | call | devices |
 |---|---|---|
 | inp | `pair -dev nfet_g5v0d10v5 -w 6 -l 1 -fingers 32 -pattern ABBA/BAAB` | inp_a, inp_b |
-| nb | `mirror -dev nfet_g5v0d10v5 -w 12 -l 2 -ratio 2:16:8:6:4:6` | nb_ref, nb_tail, nb_fold, nb_pcas, nb_load, nb_cbn |
+| nb | `mirror -dev nfet_g5v0d10v5 -w 12 -l 2 -ratio 2:16:8:3:4:6` | nb_ref, nb_tail, nb_fold, nb_pcas, nb_load, nb_cbn |
 | fold | `mirror -dev pfet_g5v0d10v5 -w 12 -l 4 -ratio 8:16:16` | fold_ref, fold_a, fold_b |
 | sink | `mirror -dev nfet_g5v0d10v5 -w 12 -l 2 -ratio 2:2` | sink_a, sink_b |
 | ld | `mirror -dev pfet_g5v0d10v5 -w 12 -l 1 -ratio 2:3:2` | ld_ref, ld_level, ld_replica |
-| pcas_a, pcas_b | `mirror -dev pfet_g5v0d10v5 -w 12 -l 1 -ratio 6` | one each |
-| ncas_a, ncas_b | `mirror -dev nfet_g5v0d10v5 -w 12 -l 1 -ratio 3` | one each |
-| drv | `mirror -dev nfet_g5v0d10v5 -w 12 -l 0.5 -ratio 5` | drv |
-| ld_out | `mirror -dev pfet_g5v0d10v5 -w 12 -l 1 -ratio 20` | ld_out |
-| cbp_diode | `mirror -dev pfet_g5v0d10v5 -w 12 -l 4 -ratio 1` | cbp_diode |
-| cbn_level | `mirror -dev nfet_g5v0d10v5 -w 12 -l 4 -ratio 1` | cbn_level |
-| cbn_follower | `mirror -dev nfet_g5v0d10v5 -w 12 -l 2 -ratio 4` | cbn_follower |
-| cbn_replica | `mirror -dev nfet_g5v0d10v5 -w 12 -l 1 -ratio 1` | cbn_replica |
+| pcas_a, pcas_b | `mirror -dev pfet_g5v0d10v5 -w 6 -l 1 -ratio 12` | one each |
+| ncas_a, ncas_b | `mirror -dev nfet_g5v0d10v5 -w 6 -l 1 -ratio 6` | one each |
+| drv | `mirror -dev nfet_g5v0d10v5 -w 6 -l 0.5 -ratio 10` | drv |
+| ld_out | `mirror -dev pfet_g5v0d10v5 -w 6 -l 1 -ratio 40` | ld_out |
+| cbp_diode | `mirror -dev pfet_g5v0d10v5 -w 6 -l 4 -ratio 1` | cbp_diode |
+| cbn_level | `mirror -dev nfet_g5v0d10v5 -w 6 -l 4 -ratio 2` | cbn_level |
+| cbn_follower | `mirror -dev nfet_g5v0d10v5 -w 6 -l 2 -ratio 8` | cbn_follower |
+| cbn_replica | `mirror -dev nfet_g5v0d10v5 -w 6 -l 1 -ratio 2` | cbn_replica |
 
 The devices of a mirror share one gate and one source. The cascodes pcas_a/pcas_b and
 ncas_a/ncas_b share a gate but not a source, so each is a single device (a ratio of one entry).
+A single device is plain fingers of the widest drawn leaf whose width divides its whole width,
+so size.py writes its call with the finger width as -w and its fingers as the ratio.
 ld_out shares the gate and source of ld, and it is a single device of its own so that it can
 be placed with drv in the second stage.
 
@@ -631,11 +635,17 @@ and the worst PM from 70.24 to 69.84 deg (ss_rclow_3v0_125). The other rows move
 
 size.py reads every call in tclsh with the tiler's own code: the command's option table
 (ft::Options), ft::tile::rows for a pair or ft::tile::mirror for a mirror, and the leaf family
-from the kit record's stem and ft::SizeName. A call tiles when the tiler accepts it and gives
+from the kit record's stem and ft::SizeName. The tiler asks for the finger leaf of each width
+it tries, and tclsh answers the drawn leaf's file. For a leaf of the budget's 6 um that is not
+drawn yet it answers a file that exists (kit.tcl), so that the tiling of a family still to draw
+can be read, and for any other width the leaf's own file, so that a single device reads the
+finger width that the tiler will give it. A call tiles when the tiler accepts it and gives
 each device exactly its fingers of 6 um. A mirror that would split its units into fingers of
 3 um does not count, because the schematic draws fingers of 6 um. In each primitive the one
 device that copies no other rises from its sized count to the least count that tiles, and the
 devices that copy it follow with whole counts at its finger current, so every current stays.
+ld_out shares its gate with ld, so it copies ld_ref, the free device of ld, at ld_ref's final
+finger current.
 A primitive that no count up to 4n + 8 fingers tiles, a call that the tiler refuses, and a
 machine without tclsh are errors.
 
@@ -643,9 +653,10 @@ machine without tclsh are errors.
 |---|---|---|---|
 | nb_ref, nb_tail, nb_fold, nb_pcas, nb_load, nb_cbn | 2, 16, 8, 6, 4, 6 | 4, 32, 16, 12, 8, 12 | nb_ref and nb_load had one unit each, and whole units tile only with one odd count |
 | fold_ref, fold_a, fold_b | 15, 30, 30 | 16, 32, 32 | 15 fingers is not a whole number of units |
-| ld_out | 39 | 40 | 39 fingers is not a whole number of units |
+| ld_out | 39 | 40 | 39 fingers was not a whole number of units; since ccdf8ba ld_out copies ld_ref, and 200 uA is 40 fingers of its 5 uA |
 
 The counts before are those of size.py at a8589ba, after the change to the bias diodes below.
+Since ccdf8ba nb_pcas has 6 fingers (section "Single devices of any finger count").
 
 ### The bias diodes
 
@@ -695,6 +706,65 @@ four transistor tests of tests/python/test_schematic.py fail on ld_out until its
 committed) the schematic gave 92.29 dB, 8.35 MHz, 70.24 deg, 539.8 uA and 94.39 mV at the
 same worst corners.
 
+### Single devices of any finger count
+
+Since 750ea10 the tiler builds a ratio of one entry as plain fingers of the widest drawn leaf
+whose width divides the device's width, any count, odd included. size.py writes every single
+device as `mirror -dev D -w 6 -l L -ratio N` for N fingers of 6 um, so a one-finger diode is
+`-w 6 -ratio 1`. Before this change size.py's tclsh answered kit.tcl for the leaf of every
+width, so a single device read as one finger of its whole width, and two tests of
+test_handover.py failed (section "Snapping" gives the reading now).
+
+The doubling of a8589ba was undone where the mirror that feeds a diode still tiles in whole
+units:
+
+| diode | fingers | its branches | before | after |
+|---|---|---|---|---|
+| cbp_diode | 2, now 1 | nb_pcas | 30 uA (12 fingers) | 15 uA (6 fingers, 3 units of nb) |
+| cbn_level | 2, kept | ld_level | 30 uA | 30 uA |
+| cbn_replica | 2, kept | ld_replica, nb_cbn | 20 and 30 uA | 20 and 30 uA |
+
+nb tiles 2:16:8:3:4:6, because nb_pcas is its one odd count. The other two diodes cannot
+return, because ld_ref's finger current is also ld_out's. ld_out shares the gate of ld and
+carries 200 uA in 40 fingers, 5 uA a finger. At that current ld_level's 15 uA would be 3
+fingers, which is not a whole number of units of two. With ld_level at 30 uA (3 units),
+ld_replica's 10 uA would be one unit, a second odd count, and the units would split into
+leaves of W 3 um, which are not drawn. The ld mirror tiles 15 and 10 uA only at half the
+finger current (ld_ref 20 uA on 8 fingers, 4:3:2 units), and ld_out would then need 80
+fingers, twice its width, for its 200 uA. That would change the second stage, so nb_load and
+ld_ref keep 20 uA, and ld_level, ld_replica and nb_cbn keep the currents of a8589ba.
+
+A single device can now also take the 39 fingers that the load's gm/ID asked for, and at ld_ref's
+5 uA a finger those would carry 195 uA. The load therefore copies ld_ref's finger current in
+size.py, as the mirror outputs do, and keeps 40 fingers.
+
+The bias branches draw 135 uA instead of 150 uA. size.py at ccdf8ba estimates 505 uA of supply
+current (520 uA before) and 35 300 um2 of area (36 000 um2), and every other estimate is
+unchanged. The schematic follows sizes_sky130.json (Mcbp_diode of one finger, Mnb_pcas[5:0]).
+
+`signoff run -j 3 signoff/amp_fc2_sky130.toml` ran on the schematic at 750ea10 (before) and at
+d54ced8 (after), both on 2026-12-22 at the 25 locked corners. Both runs ended SIGNOFF OPEN, with
+every schematic item met and both goals passed. The worst figures that moved:
+
+| row | before (750ea10) | after (d54ced8) | corner |
+|---|---|---|---|
+| supply_current | 539.78 uA | 524.62 uA | fs_3v6_125 |
+| supply_current at tt (not the worst) | 529.76 uA | 514.66 uA | tt |
+| gain | 92.286 dB | 92.290 dB | sf_3v0_125 |
+| ugf | 8.2335 MHz | 8.2364 MHz | ss_3v0_125 |
+| pm | 69.844 deg | 69.811 deg | ss_rclow_3v0_125 |
+| offset | -3.953 mV | -3.963 mV | tt, 3 sigma of 40 samples |
+| psrr (stretch) | 97.051 dB | 97.047 dB | ff_rchigh_3v0_125 |
+| swing_low (stretch) | 0.093406 V | 0.093402 V | ss_3v6_125 |
+| swing_high (stretch) | 0.155521 V | 0.155517 V | sf_3v6_125 |
+| noise_vs_hand (stretch) | 1.0113 | 1.0119 | tt |
+| settle | 9.96257 us | 9.96258 us | ss_3v6_125 |
+
+The noise (22.108 nV/rtHz at fs_3v0_125) and the headroom goal (94.39 mV at sf_3v6_125) did not
+move. The supply current fell by the 15 uA of nb_pcas, and every other row moved by less than
+0.3%. One finger of cbp_diode at 15 uA sets vbpc where two fingers at 30 uA did (1.7885 V at tt,
+the same to 0.1 mV at sf_3v6_125 and fs_3v0_m40 in the headroom bench).
+
 ### Tests
 
 tests/python/test_handover.py reads every call through tclsh and checks that it tiles the
@@ -702,6 +772,8 @@ sizes' fingers, that the netlist's devices of each primitive share what its comm
 and the snapping on made-up primitives. One magic (tests/cases/handover_build.tcl) builds
 every primitive from its call and three calls that must fail, and the test compares each
 built cell's ports, each device's model, L and total width, and the net of each port with the
-netlist. The leaves of W 6 um are drawn for the nfet at L 1 and 2 um only, so inp, nb, sink,
-ncas_a, ncas_b, cbn_follower and cbn_replica are built. For the other eight the tiler's error
-must name the finger leaf that the sizes name.
+netlist. The leaves of every family that the sizes name are drawn on sky130A, so every
+primitive is built. A primitive whose leaves are not drawn must fail with the tiler's error
+naming the finger leaf that the sizes name. Cases of single devices of one finger, of an odd
+count, of a family still to draw (pfet L 2 um, where only W 1 um is drawn, reads as the
+planned 6 um) and of a width that no leaf divides hold the leaf answer in tclsh.
