@@ -72,86 +72,28 @@ def topology(command, devices, found):
     return errors
 
 
-# Cc AND Rz AGAINST THE GALLERY
+# THE GALLERY READS THE SIZES
 
-def options(words):
-    """{option: value, or True for a flag} of the words of a call after its cell's name."""
-    out = {}
-    i = 0
-    while i < len(words):
-        word = words[i]
-        if not re.match(r"^-[a-z]", word):
-            raise BuildError(f"'{word}' in '{' '.join(words)}' is no option")
-        if word in out:
-            raise BuildError(f"{word} is given twice in '{' '.join(words)}'")
-        if i + 1 < len(words) and not re.match(r"^-[a-z]", words[i + 1]):
-            out[word] = words[i + 1]
-            i += 2
-        else:
-            out[word] = True
-            i += 1
-    return out
+# The gallery builds every primitive and array of the sizes from its call in the json, so that
+# no call is typed twice. Its cells are then held to their netlists by gallery_sky130's LVS.
+def retyped_calls(text):
+    """The lines of a gallery script TEXT that build an amplifier's cell by a call of its own."""
+    return re.findall(r"^\s*ft::\w+\s+(?:amp_\w+|cc_amp|rz_amp)\s+-.*$", text, re.M)
 
 
-def gallery_differs(call, text, cell):
-    """Every difference between the options of CALL (a call of the sizes, without a cell's name)
-    and those of the one line of the gallery script TEXT that builds CELL by the same command."""
-    command, *words = call.split()
-    lines = re.findall(rf"^\s*ft::{command}\s+{cell}\s+(.*?)\s*$", text, re.M)
-    if len(lines) != 1:
-        raise BuildError(f"the gallery builds {cell} by ft::{command} {len(lines)} times, not once")
-    ours, theirs = options(words), options(lines[0].split())
-    return [f"{key}: {ours.get(key, 'not given')} in the sizes, {theirs.get(key, 'not given')} "
-            f"in the gallery" for key in sorted(set(ours) | set(theirs))
-            if ours.get(key) != theirs.get(key)]
-
-
-GALLERY_ARRAYS = {"cc": "cc_amp", "rz": "rz_amp"}
-
-
-def test_cc_and_rz_are_the_gallerys_arrays(sizes):
+def test_the_gallery_reads_every_call_from_the_sizes():
     text = open(GALLERY).read()
-    errors = []
-    for key, cell in GALLERY_ARRAYS.items():
-        errors += [f"{cell}: {e}" for e in gallery_differs(sizes["arrays"][key]["call"], text, cell)]
-    assert errors == []
+    assert "sizes_sky130.json" in text
+    assert "dict get $sizes arrays $array call" in text
+    assert "dict get $entry call" in text
+    assert retyped_calls(text) == []
 
 
-def test_options_in_another_order_are_equal():
-    text = "    ft::resarray rz_amp -parallel -dummies 1 -segments 2 -w 1 -dev res_xhigh_po\n"
-    assert gallery_differs("resarray -dev res_xhigh_po -w 1 -segments 2 -parallel -dummies 1",
-                           text, "rz_amp") == []
-
-
-def test_a_gallery_array_of_other_options_fails():
-    text = "    ft::caparray cc_amp -unit cap_mim_m3_1 -n 46 -centroid -dummies 1\n"
-    assert gallery_differs("caparray -unit cap_mim_m3_1 -n 47 -centroid", text, "cc_amp") == [
-        "-dummies: not given in the sizes, 1 in the gallery", "-n: 47 in the sizes, 46 in the gallery"]
-    text = "    ft::caparray cc_amp -unit cap_mim_m3_1 -n 47\n"
-    assert gallery_differs("caparray -unit cap_mim_m3_1 -n 47 -centroid", text, "cc_amp") == [
-        "-centroid: True in the sizes, not given in the gallery"]
-
-
-def test_a_gallery_without_the_array_fails():
-    text = "    ft::caparray cc -unit cap_mim_m3_1 -n 4 -centroid\n"
-    with pytest.raises(BuildError, match="builds cc_amp by ft::caparray 0 times"):
-        gallery_differs("caparray -unit cap_mim_m3_1 -n 47 -centroid", text, "cc_amp")
-    text = "    ft::caparray rz_amp -unit cap_mim_m3_1 -n 2\n"
-    with pytest.raises(BuildError, match="builds rz_amp by ft::resarray 0 times"):
-        gallery_differs("resarray -dev res_xhigh_po -w 1 -segments 2", text, "rz_amp")
-
-
-def test_a_gallery_that_builds_the_array_twice_fails():
-    text = "    ft::caparray cc_amp -unit cap_mim_m3_1 -n 47 -centroid\n" * 2
-    with pytest.raises(BuildError, match="builds cc_amp by ft::caparray 2 times"):
-        gallery_differs("caparray -unit cap_mim_m3_1 -n 47 -centroid", text, "cc_amp")
-
-
-def test_a_garbled_call_fails():
-    with pytest.raises(BuildError, match="'47' in '-unit cap_mim_m3_1 47 47' is no option"):
-        options("-unit cap_mim_m3_1 47 47".split())
-    with pytest.raises(BuildError, match="-n is given twice"):
-        options("-n 47 -n 46".split())
+def test_a_retyped_call_is_found():
+    text = ("    ft::caparray cc_amp -unit cap_mim_m3_1 -n 47 -centroid\n"
+            "    ft::mirror amp_nb -dev nfet_g5v0d10v5 -w 12 -l 2 -ratio 2:16 -dummies 2\n"
+            "    ft::caparray cc -unit cap_mim_m3_1 -n 4 -centroid\n")
+    assert len(retyped_calls(text)) == 2
 
 
 # BUILT CELLS

@@ -45,7 +45,7 @@ BUDGET = {
     "i_tail": 80e-6,       # M0; 40 uA in each input device
     "i_casc": 40e-6,       # each cascode branch M5/M7 and M6/M8
     "i_out": 200e-6,       # M11 and M12
-    "i_bias": 135e-6,      # the bias branches of the schematic to vss: nb_fold 40, nb_pcas 15, nb_load 20, nb_cbn 30, cbn_level 30 uA
+    "i_bias": 150e-6,      # the bias branches of the schematic to vss: nb_fold 40, nb_pcas 30, nb_load 20, nb_cbn 30, cbn_level 30 uA
     "cc": 9e-12,           # Miller capacitor
     "rz_gm2": 2.2,         # Rz = rz_gm2 / gm11 at tt: the zero in the left half plane
     "cl": 10e-12,          # the specification's load, with
@@ -71,17 +71,20 @@ BUDGET = {
         # Bias branches from the reference. A device with "copies" takes the finger current of
         # the device it names (same L, same gate), so its count is a whole mirror ratio.
         # The diodes cbp_diode, cbn_level and cbn_replica set their gate voltages at the density
-        # of one finger. A single device of one finger tiles, so cbp_diode has one finger and
-        # nb_pcas 15 uA (3 units of nb). cbn_level and cbn_replica keep two fingers and their
-        # branches twice the current (ld_level 30, ld_replica 20, nb_cbn 30 uA with the
-        # follower's 10), because the ld mirror cannot feed them 15 and 10 uA. At ld_ref's
+        # of one finger, and each keeps two fingers at twice the current: nb_pcas 30, ld_level
+        # 30, ld_replica 20 and nb_cbn 30 uA with the follower's 10. A single device of one
+        # finger tiles now, but cbp_diode at one finger puts nb_pcas at 3 units, and the bias
+        # mirror 2:16:8:3:4:6 then reads 0.555 % of ratio error after extraction at ff_3v6_m40
+        # (gallery row amp_nb_ratio_err, at most 0.5 %), because its diode's two units sit
+        # nearer the row's centre than the spread of the other devices under the source
+        # strap's drop. cbn_level and cbn_replica cannot be fed 15 and 10 uA. At ld_ref's
         # 5 uA a finger, which is also ld_out's, ld_level would be 3 fingers, not whole units
         # of two, and with ld_level at 3 units ld_replica's one unit is a second odd count,
         # which splits the units into leaves of W 3 um that are not drawn. Both tile only at
         # half that finger current, and ld_out would then take 80 fingers for its 200 uA.
         "nb_fold": dict(dev=N, L=2.0, gmid=8.0, i=("ibias", 4.0), area=0, vds=1.5, vsb=0.0,
                         copies="bias"),
-        "nb_pcas": dict(dev=N, L=2.0, gmid=8.0, i=("ibias", 1.5), area=0, vds=1.5, vsb=0.0,
+        "nb_pcas": dict(dev=N, L=2.0, gmid=8.0, i=("ibias", 3.0), area=0, vds=1.5, vsb=0.0,
                         copies="bias"),
         "nb_load": dict(dev=N, L=2.0, gmid=8.0, i=("ibias", 2.0), area=0, vds=2.2, vsb=0.0,
                         copies="bias"),
@@ -96,7 +99,7 @@ BUDGET = {
                            copies="ld_ref"),
         # pfet cascode bias: one diode at a high density, so that the folding sources keep
         # about 0.5 V
-        "cbp_diode": dict(dev=P, L=4.0, gmid=2.0, i=("ibias", 1.5), area=0, vds=2.2, vsb=0.0),
+        "cbp_diode": dict(dev=P, L=4.0, gmid=2.0, i=("ibias", 3.0), area=0, vds=2.2, vsb=0.0),
         # nfet cascode bias: vbnc is a replica cascode at the cascodes' source voltage over a
         # follower that holds vrep one level-diode VGS below vlevel. The follower runs in weak
         # inversion, where gm/ID hardly moves with W: 16.15 gives 7.6 fingers, rounded to 8.

@@ -88,7 +88,7 @@ C {lab_pin.sym} 1480 -320 0 0 {name=l55 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -140 0 0 {name=Cc[46:0] model=cap_mim_m3_1 W=9.64 L=9.64 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -170 0 1 {name=l56 lab=nz}
 C {lab_pin.sym} 1500 -110 0 1 {name=l57 lab=out}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -500 0 0 {name=Mcbp_diode L=4 W=6 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -500 0 0 {name=Mcbp_diode[1:0] L=4 W=6 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 520 -530 0 1 {name=l58 lab=vdd}
 C {lab_pin.sym} 480 -500 0 0 {name=l59 lab=vbpc}
 C {lab_pin.sym} 520 -470 0 1 {name=l60 lab=vbpc}
@@ -138,7 +138,7 @@ C {lab_pin.sym} -480 290 0 1 {name=l94 lab=vbp}
 C {lab_pin.sym} -520 320 0 0 {name=l95 lab=ibias}
 C {lab_pin.sym} -480 350 0 1 {name=l96 lab=vss}
 C {lab_pin.sym} -480 320 0 1 {name=l97 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -300 320 0 0 {name=Mnb_pcas[5:0] L=2 W=6 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -300 320 0 0 {name=Mnb_pcas[11:0] L=2 W=6 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -280 290 0 1 {name=l98 lab=vbpc}
 C {lab_pin.sym} -320 320 0 0 {name=l99 lab=ibias}
 C {lab_pin.sym} -280 350 0 1 {name=l100 lab=vss}

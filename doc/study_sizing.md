@@ -228,9 +228,9 @@ test_loop_second, one thread, at dea0548).
 This section is the design as first drawn (run f8d9d5d). The hand-over to the tiler doubled the
 diode of each branch that had one finger, and with it the branch (nb_pcas and ld_level 30 uA,
 ld_replica 20 uA, nb_cbn 30 uA, nb_load and ld_ref 20 uA), and snapped nb_ref to 4 fingers and the
-tail to 32; the bias branches drew 150 uA ("The bias diodes" below). Since single devices of
-any finger count tile, cbp_diode is one finger again and nb_pcas carries 15 uA, so the bias
-branches draw 135 uA ("Single devices of any finger count" below). The topology is the same.
+tail to 32; the bias branches drew 150 uA ("The bias diodes" below), and they still do: single
+devices of any finger count tile now, but none of the three diodes could return to one finger
+("Single devices of any finger count" below). The topology is the same.
 
 Every bias current is mirrored from the 10 uA reference through the diode nb_ref (nfet, L 2
 um, two fingers of 6 um, 5 uA a finger).
@@ -715,55 +715,49 @@ device as `mirror -dev D -w 6 -l L -ratio N` for N fingers of 6 um, so a one-fin
 width, so a single device read as one finger of its whole width, and two tests of
 test_handover.py failed (section "Snapping" gives the reading now).
 
-The doubling of a8589ba was undone where the mirror that feeds a diode still tiles in whole
-units:
+The doubling of a8589ba was tried again for each diode, and none returns:
 
-| diode | fingers | its branches | before | after |
-|---|---|---|---|---|
-| cbp_diode | 2, now 1 | nb_pcas | 30 uA (12 fingers) | 15 uA (6 fingers, 3 units of nb) |
-| cbn_level | 2, kept | ld_level | 30 uA | 30 uA |
-| cbn_replica | 2, kept | ld_replica, nb_cbn | 20 and 30 uA | 20 and 30 uA |
+| diode | fingers | its branches | why it keeps two fingers |
+|---|---|---|---|
+| cbp_diode | 2 | nb_pcas 30 uA (12 fingers) | at one finger nb_pcas is 3 units, and the bias mirror fails its ratio row |
+| cbn_level | 2 | ld_level 30 uA | the ld mirror cannot feed 15 uA in whole units |
+| cbn_replica | 2 | ld_replica 20 uA, nb_cbn 30 uA | the ld mirror cannot feed 10 uA in whole units |
 
-nb tiles 2:16:8:3:4:6, because nb_pcas is its one odd count. The other two diodes cannot
-return, because ld_ref's finger current is also ld_out's. ld_out shares the gate of ld and
-carries 200 uA in 40 fingers, 5 uA a finger. At that current ld_level's 15 uA would be 3
-fingers, which is not a whole number of units of two. With ld_level at 30 uA (3 units),
-ld_replica's 10 uA would be one unit, a second odd count, and the units would split into
-leaves of W 3 um, which are not drawn. The ld mirror tiles 15 and 10 uA only at half the
-finger current (ld_ref 20 uA on 8 fingers, 4:3:2 units), and ld_out would then need 80
-fingers, twice its width, for its 200 uA. That would change the second stage, so nb_load and
+cbp_diode tiles as one finger, and one finger at 15 uA sets vbpc where two fingers at 30 uA do
+(1.7885 V at tt, the same to 0.1 mV at sf_3v6_125 and fs_3v0_m40 in the headroom bench). With it
+nb_pcas carries 15 uA in 6 fingers, nb tiles 2:16:8:3:4:6, and the schematic met every item at
+the 25 corners with 524.62 uA of worst supply current at fs_3v6_125 (run d54ced8, signoff on
+the schematic, 2026-12-22). The gallery's amp_nb then read a ratio error of 0.555 % after
+extraction at ff_3v6_m40, against the row's 0.5 % (0.442 % at tt). Every output read high
+against the diode by 0.4 to 0.55 %, nb_pcas least. The source strap of the row carries about
+195 uA over some 200 um of metal2, about 5 mV from end to end, and the drop grows with the
+square of the distance from the port. The diode's two units sit 8 units from the row's centre,
+nearer than the spread of the other devices, so the drop reads as a ratio error that the
+common centroid does not cancel. At 2:16:8:6:4:6 the diode's units sit 11.5 units out and the
+row reads 0.180 %. So cbp_diode keeps two fingers and nb_pcas 30 uA. A tiler order that matches
+each device's second moment along the row, or a source strap fed from both ends, would let it
+return.
+
+The other two diodes cannot return, because ld_ref's finger current is also ld_out's. ld_out
+shares the gate of ld and carries 200 uA in 40 fingers, 5 uA a finger. At that current
+ld_level's 15 uA would be 3 fingers, which is not a whole number of units of two. With ld_level
+at 30 uA (3 units), ld_replica's 10 uA would be one unit, a second odd count, and the units
+would split into leaves of W 3 um, which are not drawn. The ld mirror tiles 15 and 10 uA only
+at half the finger current (ld_ref 20 uA on 8 fingers, 4:3:2 units), and ld_out would then need
+80 fingers, twice its width, for its 200 uA. That would change the second stage, so nb_load and
 ld_ref keep 20 uA, and ld_level, ld_replica and nb_cbn keep the currents of a8589ba.
 
 A single device can now also take the 39 fingers that the load's gm/ID asked for, and at ld_ref's
 5 uA a finger those would carry 195 uA. The load therefore copies ld_ref's finger current in
 size.py, as the mirror outputs do, and keeps 40 fingers.
 
-The bias branches draw 135 uA instead of 150 uA. size.py at ccdf8ba estimates 505 uA of supply
-current (520 uA before) and 35 300 um2 of area (36 000 um2), and every other estimate is
-unchanged. The schematic follows sizes_sky130.json (Mcbp_diode of one finger, Mnb_pcas[5:0]).
-
-`signoff run -j 3 signoff/amp_fc2_sky130.toml` ran on the schematic at 750ea10 (before) and at
-d54ced8 (after), both on 2026-12-22 at the 25 locked corners. Both runs ended SIGNOFF OPEN, with
-every schematic item met and both goals passed. The worst figures that moved:
-
-| row | before (750ea10) | after (d54ced8) | corner |
-|---|---|---|---|
-| supply_current | 539.78 uA | 524.62 uA | fs_3v6_125 |
-| supply_current at tt (not the worst) | 529.76 uA | 514.66 uA | tt |
-| gain | 92.286 dB | 92.290 dB | sf_3v0_125 |
-| ugf | 8.2335 MHz | 8.2364 MHz | ss_3v0_125 |
-| pm | 69.844 deg | 69.811 deg | ss_rclow_3v0_125 |
-| offset | -3.953 mV | -3.963 mV | tt, 3 sigma of 40 samples |
-| psrr (stretch) | 97.051 dB | 97.047 dB | ff_rchigh_3v0_125 |
-| swing_low (stretch) | 0.093406 V | 0.093402 V | ss_3v6_125 |
-| swing_high (stretch) | 0.155521 V | 0.155517 V | sf_3v6_125 |
-| noise_vs_hand (stretch) | 1.0113 | 1.0119 | tt |
-| settle | 9.96257 us | 9.96258 us | ss_3v6_125 |
-
-The noise (22.108 nV/rtHz at fs_3v0_125) and the headroom goal (94.39 mV at sf_3v6_125) did not
-move. The supply current fell by the 15 uA of nb_pcas, and every other row moved by less than
-0.3%. One finger of cbp_diode at 15 uA sets vbpc where two fingers at 30 uA did (1.7885 V at tt,
-the same to 0.1 mV at sf_3v6_125 and fs_3v0_m40 in the headroom bench).
+The three diodes are now written as single devices of two fingers of W 6 (`-w 6 -ratio 2`),
+and the schematic holds the sizes of 750ea10. Its figures are those of that run (signoff on the
+schematic at the 25 corners, 2026-12-22): worst supply current 539.78 uA at fs_3v6_125 (529.76
+uA at tt), gain 92.286 dB at sf_3v0_125, UGF 8.2335 MHz at ss_3v0_125, PM 69.844 deg at
+ss_rclow_3v0_125, offset 3.953 mV, noise 22.108 nV/rtHz at fs_3v0_125, headroom 94.39 mV at
+sf_3v6_125. The trial with cbp_diode at one finger (d54ced8) moved no row but the supply current
+by more than 0.3 %.
 
 ### Tests
 
