@@ -174,3 +174,124 @@ proc ft::DrawCapArray {kit unit grid dummies} {
     property FIXED_BBOX "0 0 $width $height"
     property ft_ports $ports
 }
+
+# CHECK
+# The reader of ft::check for a cap array.
+
+# Checks cap array CELL (its PROPERTIES) in the extracted TREE: its ports, each capacitor's
+# centroid offset from the group's, the units of each capacitor and the dummy units. Returns a
+# dict: line, reasons, centroid ("" for an array of one capacitor), units (capacitor -> count),
+# dummies, breaches.
+proc ft::CheckCapArray {kit tree cell properties tol} {
+    NeedProperties $cell $properties {ft_unit ft_ports FIXED_BBOX}
+    WholeProperties $cell $properties {ft_n ft_counts ft_grid ft_dummies}
+    set unit [dict get $properties ft_unit]
+    if {![dict exists $kit units $unit]} {
+        error "ft::check: primitive $cell is made of unit '$unit', which kit [dict get $kit name] does not know"
+    }
+    set counts [dict get $properties ft_counts]
+    set sum [tcl::mathop::+ {*}$counts]
+    if {[llength $counts] > 2 || $sum != [dict get $properties ft_n]} {
+        error "ft::check: primitive $cell has ft_counts '$counts' and ft_n [dict get $properties ft_n]:\
+               one or two capacitors whose units add up to ft_n"
+    }
+    if {[llength [dict get $properties ft_grid]] != 2} {
+        error "ft::check: primitive $cell has ft_grid '[dict get $properties ft_grid]', not its columns and rows"
+    }
+    lassign [dict get $properties ft_grid] columns rows
+    set ring [expr {($columns + 2) * ($rows + 2) - $columns * $rows}]
+    set expected [dict get $properties ft_dummies]
+    if {$expected != 0 && $expected != $ring} {
+        error "ft::check: primitive $cell has ft_dummies $expected, which is neither 0 nor the\
+               ($columns + 2)($rows + 2) - $columns x $rows = $ring units of a ring around its grid"
+    }
+    set tops [expr {[llength $counts] == 1 ? {top} : {top1 top2}}]
+    set ports [dict keys [CheckPortRecords $cell $properties [concat $tops bottom]]]
+
+    # units
+    set record [dict get $kit units $unit]
+    set model [dict get $record model]
+    set instances [Instances $tree $cell]
+    set nets [CheckNets $tree $cell $instances $ports]
+    CheckTerminals $tree $cell $ports
+    set units [ArrayDevices $kit $tree $cell $instances $nets csubckt $model [dict get $record plate_layer]]
+    set units [lmap u $units {
+        dict set u dummy [PlatesShorted $u]
+        dict set u point [list [expr {[dict get $u x] + 1}] [expr {[dict get $u y] + 1}]]
+    }]
+    set breaches [PortBreaches $nets $ports {} {} "" ""]
+    set active [lmap u $units {expr {[dict get $u dummy] ? [continue] : $u}}]
+    if {![llength $active]} {
+        if {![llength $breaches]} {
+            error "ft::check: primitive $cell holds no unit of $model that is not a dummy"
+        }
+        return [dict create line "$cell (caparray): no unit that is not a dummy; ports [join $breaches {, }]" \
+                    reasons [list "ports ($cell: [join $breaches {, }])"] centroid "" units {} dummies 0 \
+                    breaches $breaches]
+    }
+    set sizes [lsort -unique [lmap u $active {list [dict get $u w] [dict get $u l]}]]
+    if {[llength $sizes] > 1} {
+        error "ft::check: primitive $cell holds units of [llength $sizes] sizes that are not dummies\
+               (w l: [join $sizes {, }]); the centroids are read from one corner of each plate, which\
+               needs units of one size"
+    }
+
+    # capacitors, by their top plate's net
+    set bottom [NetName $nets bottom]
+    set dummies 0
+    set found {}
+    set stray 0
+    set units [lmap u $units {
+        if {[dict get $u dummy]} {
+            incr dummies
+            dict set u device ""
+        } else {
+            dict set u device [dict get $u gate]
+            dict incr found [dict get $u gate]
+            if {[dict get $u terminals] ne [list $bottom]} { incr stray }
+        }
+        set u
+    }]
+
+    # report
+    if {[llength $tops] == 1} {
+        set centroid ""
+        set text "centroid: one capacitor ($tops), so no centroid to compare"
+        set reasons {}
+    } else {
+        set centroid [Offsets $units]
+        lassign [CentroidReport $cell $centroid $tol] text reasons
+    }
+    set parts {}
+    foreach top $tops count $counts {
+        set n [expr {[dict exists $found $top] ? [dict get $found $top] : 0}]
+        lappend parts "$top $n of $count"
+        if {$n != $count} {
+            lappend reasons "units ($cell: $top has $n, ft_counts $count)"
+        }
+    }
+    dict for {net n} $found {
+        if {$net ni $tops} {
+            lappend parts "$net $n"
+            lappend reasons "units ($cell: $n on net $net, which is no top plate port)"
+        }
+    }
+    if {$stray} {
+        lappend reasons "units ($cell: $stray with the bottom plate off the net bottom)"
+    }
+    append text "; units [join $parts {, }]; dummy units $dummies of $expected"
+    if {$dummies != $expected} {
+        lappend reasons "dummies ($cell: $dummies dummy units, ft_dummies $expected)"
+    }
+    if {[llength $breaches]} {
+        append text "; ports [join $breaches {, }]"
+        lappend reasons "ports ($cell: [join $breaches {, }])"
+    }
+    return [dict create line "$cell (caparray): $text" reasons $reasons centroid $centroid \
+                units $found dummies $dummies breaches $breaches]
+}
+
+# A unit whose top plate is on its bottom plate's net is a dummy.
+proc ft::PlatesShorted {device} {
+    expr {[dict get $device terminals] eq [list [dict get $device gate]]}
+}

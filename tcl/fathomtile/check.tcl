@@ -4,13 +4,20 @@ namespace eval ft {
         -tol    {0.01   decimal {largest offset of a device's centroid from its group's, in x and in y, um}}
         -strict {off    flag    {a FAIL is a Tcl error}}
     }
-    # Primitive kinds that ft::check reads. A ring (ft_kind ring) is read with the primitive
-    # that holds it.
-    variable check_kinds {pair mirror caparray resarray}
+    # Primitive kinds that ft::check reads, each with its reader, which sits beside the kind's
+    # drawing code. A ring (ft_kind ring) is read with the primitive that holds it.
+    variable check_kinds {pair CheckPair mirror CheckMirror caparray CheckCapArray resarray CheckResArray}
     # Device classes of the .ext records that ft::check reads.
     variable check_classes {msubckt csubckt rsubckt}
     # Sections of a .mag file that hold no layer of the tech.
     variable mag_sections {checkpaint labels properties end}
+    # Layer tables of the tech files read (types, planes, contact residues), by file.
+    variable tech_tables {}
+    # What one run of ft::check has worked out per cell definition: trace summaries, diffusion
+    # pieces and device regions. Emptied at the start and end of every run.
+    variable check_cache {}
+    # Side of a bucket of the spatial index, um.
+    variable bucket_um 2.0
 }
 
 # ft::check CELL ?-tol um? ?-strict?
@@ -84,12 +91,14 @@ proc ft::CheckOptions {arguments} {
 
 # THE CHECK
 
-# Writes CELL's hierarchy into an emptied build/<kit>/check/CELL/, reads it back, and checks every
-# primitive in it. Returns a dict: lines (one a group, then the verdict line), verdict (PASS or
-# FAIL: reasons) and groups (primitive -> its figures).
+# Writes CELL's hierarchy into an emptied build/<kit>/check/CELL/, reads it back, extracts it
+# there and checks every primitive in it from the .mag and .ext text. Returns a dict: lines (one
+# a group, then the verdict line), verdict (PASS or FAIL: reasons) and groups (primitive -> its
+# figures).
 proc ft::CheckCell {kit cell tol} {
     variable root
     variable check_kinds
+    variable check_cache
     # The name becomes a folder under build/, which a name such as ../x would leave.
     if {![regexp {^[A-Za-z0-9_][A-Za-z0-9_.+-]*$} $cell]} {
         error "ft::check: '$cell' cannot name a folder of build/<kit>/check (letters, digits, '_', '.', '+', '-')"
@@ -101,6 +110,7 @@ proc ft::CheckCell {kit cell tol} {
     set previous [EditCell]
     set dir [file join $root build [dict get $kit name] check $cell]
     set here [pwd]
+    set check_cache {}
     try {
         # what was read
         set cells [CheckTree $cell]
@@ -119,8 +129,7 @@ proc ft::CheckCell {kit cell tol} {
                 lappend written $c
             }
         }
-        file delete -force $dir
-        file mkdir $dir
+        CheckFolder $dir
         set token "[pid] [::tcl::clock::microseconds]"
         set channel [open [file join $dir owner] w]
         puts $channel $token
@@ -142,8 +151,9 @@ proc ft::CheckCell {kit cell tol} {
         }
         CheckOwner $dir $token
         set cells [CheckTree $cell]
+        set tree {}
         foreach c $cells {
-            CheckSource $kit $c
+            dict set tree $c mag [CheckSource $kit $c]
         }
 
         # primitives
@@ -155,32 +165,37 @@ proc ft::CheckCell {kit cell tol} {
             if {![dict exists $properties ft_kind]} continue
             set kind [dict get $properties ft_kind]
             if {$kind eq "ring"} continue
-            if {$kind ni $check_kinds} {
+            if {![dict exists $check_kinds $kind]} {
                 error "ft::check: cell $c is a primitive of kind '$kind', which ft::check does not read\
-                       (it reads [Alternatives $check_kinds and])"
+                       (it reads [Alternatives [dict keys $check_kinds] and])"
             }
             lappend primitives $c $properties
         }
         if {![llength $primitives]} {
             error "ft::check: $cell holds no fathom-tile primitive (no cell of its hierarchy has an ft_kind\
-                   of [Alternatives $check_kinds or])"
+                   of [Alternatives [dict keys $check_kinds] or])"
+        }
+
+        # extraction of the whole hierarchy, read back as text
+        CheckExtract $cell $dir
+        foreach c $cells {
+            dict set tree $c ext [ReadExt $kit [file join $dir $c.ext]]
+            CheckUses $tree $c
         }
 
         set lines {}
         set reasons {}
         set groups {}
         foreach {c properties} $primitives {
-            switch -- [dict get $properties ft_kind] {
-                caparray { set group [CheckCapArray $kit $c $properties $dir $tol] }
-                resarray { set group [CheckResArray $kit $c $properties $dir] }
-                default  { set group [CheckGroup $kit $c $properties $dir $tol] }
-            }
+            set reader [dict get $check_kinds [dict get $properties ft_kind]]
+            set group [$reader $kit $tree $c $properties $tol]
             dict set groups $c $group
             lappend lines "ft::check $cell: [dict get $group line]"
             lappend reasons {*}[dict get $group reasons]
         }
         CheckOwner $dir $token
     } finally {
+        set check_cache {}
         cd $here
         load $previous
     }
@@ -193,6 +208,21 @@ proc ft::CheckCell {kit cell tol} {
 proc ft::Alternatives {words conjunction} {
     if {[llength $words] < 2} { return [join $words] }
     return "[join [lrange $words 0 end-1] {, }] $conjunction [lindex $words end]"
+}
+
+# Empties the folder DIR of the check. A plain file in its place or above it would give Tcl's
+# own message, which names no command, so that file is named instead.
+proc ft::CheckFolder {dir} {
+    if {![catch {file delete -force $dir; file mkdir $dir} msg]} return
+    set path $dir
+    while {$path ne [file dirname $path]} {
+        if {[file exists $path] && ![file isdirectory $path]} {
+            error "ft::check: cannot make the folder $dir, because $path is a file, not a folder;\
+                   delete or move $path and run the check again"
+        }
+        set path [file dirname $path]
+    }
+    error "ft::check: cannot empty or make the folder $dir ($msg); clear $dir and run the check again"
 }
 
 # Another ft::check of a cell of the same name uses the same folder DIR, and one that empties it
@@ -235,238 +265,1223 @@ proc ft::CellFile {cell} {
 }
 
 # CELL must have been read whole: Magic found its file, and the file reads as a Magic layout.
+# Returns the file as ReadMag reads it ("" for a cell that has no file).
 proc ft::CheckSource {kit cell} {
     set file [CellFile $cell]
     if {"not-found" in [cellname list flags $cell]} {
         error "ft::check: cannot read $file (cell $cell): Magic did not find it"
     }
-    if {$file ne ""} {
-        ReadMag $kit $file
+    if {$file eq ""} { return "" }
+    return [ReadMag $kit $file]
+}
+
+# Extracts CELL and every cell under it into DIR, the kit's leaves too, with every option of
+# the extraction off (no capacitance, resistance or lengths). Magic cannot report its options,
+# so its defaults and an empty extraction path are set again afterwards.
+proc ft::CheckExtract {cell dir} {
+    load $cell
+    extract path $dir
+    extract no all
+    try {
+        extract all
+    } finally {
+        extract path ""
+        foreach option {adjust capacitance coupling length lumped} {
+            extract do $option
+        }
     }
 }
 
-# ONE GROUP
-
-# Checks primitive CELL (its PROPERTIES) from a flattened copy in DIR: the centroids, the dummies
-# at each row end, its ring and its strips. Returns a dict: line, reasons, offsets, worst, ends,
-# ring, strips.
-proc ft::CheckGroup {kit cell properties dir tol} {
-    foreach key {ft_kind ft_dev ft_dummies ft_ports ft_ties FIXED_BBOX} {
-        if {![dict exists $properties $key]} {
-            error "ft::check: primitive $cell has no property $key"
+# The uses of CELL in its .ext must be those of its .mag, instance by instance.
+proc ft::CheckUses {tree cell} {
+    set mag [dict get $tree $cell mag]
+    set ext [dict get $tree $cell ext]
+    set listed [dict get $ext uses]
+    set uses [dict get $mag uses]
+    foreach use $uses {
+        lassign $use child id
+        if {![dict exists $listed $id] || [dict get $listed $id] ne $child} {
+            error "ft::check: [dict get $ext file] does not hold the use $id of $child that the layout of $cell holds"
         }
     }
-    set kind [dict get $properties ft_kind]
-    set dev [dict get $properties ft_dev]
-    if {![dict exists $kit devices $dev]} {
-        error "ft::check: primitive $cell is made of '$dev', which kit [dict get $kit name] does not know"
+    if {[dict size $listed] != [llength $uses]} {
+        error "ft::check: [dict get $ext file] holds [dict size $listed] uses, the layout of $cell [llength $uses]"
     }
-    set model [dict get $kit devices $dev model]
-    set strip_tap [dict get $kit taps [dict get $kit devices $dev tap]]
+}
+
+# HIERARCHY
+
+# The instances of CELL's hierarchy in TREE, CELL first: one {path def transform} each, the path
+# of instance names from CELL ("" for CELL itself, "ring/edge_h_0_0" two levels down) and the
+# transform to CELL's coordinates ({a b c d e f}: x' = a x + b y + c, y' = d x + e y + f).
+proc ft::Instances {tree cell} {
+    set out {}
+    InstancesUnder $tree $cell "" {1 0 0 0 1 0} out
+    return $out
+}
+
+proc ft::InstancesUnder {tree def path transform var} {
+    upvar 1 $var out
+    lappend out [list $path $def $transform]
+    foreach use [dict get $tree $def mag uses] {
+        lassign $use child id t
+        if {![dict exists $tree $child]} {
+            error "ft::check: cell $def places $child, which is not in the hierarchy read"
+        }
+        InstancesUnder $tree $child [expr {$path eq "" ? $id : "$path/$id"}] [Compose $transform $t] out
+    }
+}
+
+# The transform OUTER applied after INNER.
+proc ft::Compose {outer inner} {
+    lassign $outer a b c d e f
+    lassign $inner A B C D E F
+    list [expr {$a * $A + $b * $D}] [expr {$a * $B + $b * $E}] [expr {$a * $C + $b * $F + $c}] \
+         [expr {$d * $A + $e * $D}] [expr {$d * $B + $e * $E}] [expr {$d * $C + $e * $F + $f}]
+}
+
+# RECTS ({x0 y0 x1 y1} ...) through TRANSFORM, each as {x0 y0 x1 y1} again.
+proc ft::TransformRects {transform rects} {
+    lassign $transform a b c d e f
+    if {$b == 0 && $d == 0} {
+        return [lmap r $rects {
+            lassign $r x0 y0 x1 y1
+            set u0 [expr {$a * $x0 + $c}]
+            set u1 [expr {$a * $x1 + $c}]
+            set v0 [expr {$e * $y0 + $f}]
+            set v1 [expr {$e * $y1 + $f}]
+            list [expr {min($u0, $u1)}] [expr {min($v0, $v1)}] [expr {max($u0, $u1)}] [expr {max($v0, $v1)}]
+        }]
+    }
+    return [lmap r $rects {
+        lassign $r x0 y0 x1 y1
+        set u0 [expr {$a * $x0 + $b * $y0 + $c}]
+        set u1 [expr {$a * $x1 + $b * $y1 + $c}]
+        set v0 [expr {$d * $x0 + $e * $y0 + $f}]
+        set v1 [expr {$d * $x1 + $e * $y1 + $f}]
+        list [expr {min($u0, $u1)}] [expr {min($v0, $v1)}] [expr {max($u0, $u1)}] [expr {max($v0, $v1)}]
+    }]
+}
+
+# The nets of CELL from the equiv and merge records of every instance's .ext (INSTANCES): a dict
+# of roots (every joined node name -> the first name of its net, by name) and labels (a root ->
+# the first port of CELL on that net, in the order of PORTS, then of the .ext). Node names are
+# paths from CELL, as "finger_0_0/sd".
+proc ft::CheckNets {tree cell instances {ports {}}} {
+    array set parent {}
+    foreach instance $instances {
+        lassign $instance path def
+        set joins [dict get $tree $def ext joins]
+        if {![llength $joins]} continue
+        set prefix [expr {$path eq "" ? "" : "$path/"}]
+        foreach {a b} $joins {
+            set ra [NetFind parent $prefix$a]
+            set rb [NetFind parent $prefix$b]
+            if {$ra eq $rb} continue
+            if {[string compare $ra $rb] < 0} {
+                set parent($rb) $ra
+            } else {
+                set parent($ra) $rb
+            }
+        }
+    }
+    set roots {}
+    foreach name [array names parent] {
+        dict set roots $name [NetFind parent $name]
+    }
+    set labels {}
+    foreach port [concat $ports [dict get $tree $cell ext ports]] {
+        set root [expr {[dict exists $roots $port] ? [dict get $roots $port] : $port}]
+        if {![dict exists $labels $root]} { dict set labels $root $port }
+    }
+    return [dict create roots $roots labels $labels]
+}
+
+proc ft::NetFind {var name} {
+    upvar 1 $var parent
+    set root $name
+    while {[info exists parent($root)]} {
+        set root $parent($root)
+    }
+    while {$name ne $root} {
+        set next $parent($name)
+        set parent($name) $root
+        set name $next
+    }
+    return $root
+}
+
+# The net of node NAME in NETS (CheckNets): the port of the cell on it, or the first name of it.
+proc ft::NetName {nets name} {
+    set root [expr {[dict exists $nets roots $name] ? [dict get $nets roots $name] : $name}]
+    if {[dict exists $nets labels $root]} { return [dict get $nets labels $root] }
+    return $root
+}
+
+# Every port of PORTS (names) must be a terminal of CELL's .ext in TREE.
+proc ft::CheckTerminals {tree cell ports} {
+    set ext [dict get $tree $cell ext]
+    foreach name $ports {
+        if {![dict exists $ext nodes $name] && $name ni [dict get $ext ports]} {
+            error "ft::check: [dict get $ext file] has no terminal $name of $cell"
+        }
+    }
+}
+
+# The ports of ft_ports of primitive CELL (its PROPERTIES): a dict of name -> {layer x0 y0 x1 y1},
+# internal units. Each name of NEEDED must be there.
+proc ft::CheckPortRecords {cell properties needed} {
     set ports {}
     foreach port [dict get $properties ft_ports] {
         lassign $port name - layer x0 y0 x1 y1
         dict set ports $name [list $layer {*}[lmap v [list $x0 $y0 $x1 $y1] {U $v}]]
     }
-    foreach name {s b} {
+    foreach name $needed {
         if {![dict exists $ports $name]} {
             error "ft::check: primitive $cell has no port $name in ft_ports"
         }
     }
-    set ring_tap ""
-    if {[dict exists $properties ft_ring]} {
-        set tap [dict get $properties ft_ring]
-        if {![dict exists $kit taps $tap]} {
-            error "ft::check: primitive $cell has a ring of tap '$tap', which kit [dict get $kit name] does not know"
-        }
-        set ring_tap [dict get $kit taps $tap]
-    }
-    set outer [dict get $properties FIXED_BBOX]
-    set interior $outer
-    if {$ring_tap ne ""} {
-        set width [U [dict get $ring_tap width]]
-        lassign $outer x0 y0 x1 y1
-        set interior [list [expr {$x0 + $width}] [expr {$y0 + $width}] [expr {$x1 - $width}] [expr {$y1 - $width}]]
-    }
-    set strip_layers [list [dict get $strip_tap tap_layer] [dict get $strip_tap contact_layer]]
-
-    # Two flattened copies: one for the extraction and for b's net, which the trace deletes,
-    # and one cut to the primitive's own box for the strips' ties to its edges.
-    set flat ft_scratch_check_$cell
-    set cut ft_scratch_check_${cell}_cut
-    foreach copy [list $flat $cut] {
-        if {[cellname list exists $copy] ne "0"} {
-            cellname delete $copy -noprompt
-        }
-        load $cell
-        select clear
-        flatten -nolabels -dotoplabels $copy
-    }
-    try {
-        # extraction
-        load $flat
-        extract all
-        set ext [ReadExt $kit [file join $dir $flat.ext]]
-        foreach name [dict keys $ports] {
-            if {![dict exists $ext names $name]} {
-                error "ft::check: [file join $dir $flat.ext] has no terminal $name of $cell"
-            }
-        }
-        set fingers [Fingers $ext $model [dict get $ext names s] [file join $dir $flat.ext]]
-
-        # tap geometry
-        save $flat
-        set layers [concat $strip_layers [lindex [dict get $ports b] 0]]
-        if {$ring_tap ne ""} {
-            set ring_layers [list [dict get $ring_tap tap_layer] [dict get $ring_tap contact_layer]]
-            lappend layers {*}$ring_layers
-        }
-        set layout [ReadMag $kit [file join $dir $flat.mag] $layers]
-        set own [dict get [ReadMag $kit [file join $dir $cell.mag] *] bbox]
-        if {$own eq ""} {
-            error "ft::check: [file join $dir $cell.mag] holds no paint of its own"
-        }
-        if {$ring_tap ne ""} {
-            set ring [RingPieces $layout $ring_layers $interior $fingers]
-        }
-        set strips [StripPieces $layout $strip_layers $interior [dict get $properties ft_ties]]
-
-        # b's net through metal, contacts and local interconnect: whatever it deletes was on it
-        EraseWells $kit
-        set found [DeleteNet [dict get $ports b] $layout]
-        if {$ring_tap ne ""} {
-            dict set ring tied [expr {$found && [llength [dict get $ring points]]}]
-            foreach point [dict get $ring points] {
-                if {[HasPaint $point $ring_layers]} { dict set ring tied 0 }
-            }
-        }
-        set strips [lmap strip $strips {
-            dict set strip tied [expr {$found && [llength [dict get $strip points]]}]
-            foreach point [dict get $strip points] {
-                if {[HasPaint $point $strip_layers]} { dict set strip tied 0 }
-            }
-            set strip
-        }]
-
-        # strips to both side edges of the primitive's own box
-        load $cut
-        EraseWells $kit
-        select top cell
-        lassign [select bbox] ex0 ey0 ex1 ey1
-        select clear
-        lassign $own ox0 oy0 ox1 oy1
-        foreach frame [list [list $ex0 $ey0 $ox0 $ey1] [list $ox1 $ey0 $ex1 $ey1] \
-                            [list $ox0 $ey0 $ox1 $oy0] [list $ox0 $oy1 $ox1 $ey1]] {
-            lassign $frame x0 y0 x1 y1
-            if {$x0 < $x1 && $y0 < $y1} {
-                box values {*}$frame
-                erase
-            }
-        }
-        set strips [lmap strip $strips {
-            dict set strip left 0
-            dict set strip right 0
-            foreach point [dict get $strip points] {
-                lassign [NetSpan $point $strip_layers] nx0 nx1
-                if {$nx0 ne "" && $nx0 <= $ox0} { dict set strip left 1 }
-                if {$nx1 ne "" && $nx1 >= $ox1} { dict set strip right 1 }
-            }
-            set strip
-        }]
-    } finally {
-        load $cell
-        foreach copy [list $flat $cut] {
-            cellname delete $copy -noprompt
-        }
-    }
-    if {$ring_tap eq ""} {
-        set ring {}
-    }
-
-    # centroids and dummies
-    set centroid [Offsets $fingers]
-    set ends [RowEnds $fingers]
-    return [GroupReport $cell $kind $properties $centroid $ends $ring $ring_tap $strips $tol]
+    return $ports
 }
 
-# The well layers of the kit record: of its taps and of its MOS families.
-proc ft::KitWells {kit} {
-    set wells {}
+# DEVICES
+
+# The region of LAYERS in cell DEF of TREE that holds the point X Y (a device record's corner):
+# the box {x0 y0 x1 y1} of the rects of LAYERS joined to the one under the point. "" when no
+# rect of LAYERS lies under it.
+proc ft::DeviceRegion {tree def layers x y} {
+    variable check_cache
+    set key [list region $def $layers $x $y]
+    if {[dict exists $check_cache $key]} { return [dict get $check_cache $key] }
+    set rects {}
+    set all [dict get $tree $def mag rects]
+    foreach layer $layers {
+        if {[dict exists $all $layer]} { lappend rects {*}[dict get $all $layer] }
+    }
+    set region ""
+    set start [lsearch -all -inline -index 0 [lmap r $rects {
+        lassign $r x0 y0 x1 y1
+        expr {$x0 <= $x && $x < $x1 && $y0 <= $y && $y < $y1 ? [list 1 {*}$r] : [list 0]}
+    }] 1]
+    if {[llength $start]} {
+        set region [lrange [lindex $start 0] 1 4]
+        set left $rects
+        set grown 1
+        while {$grown} {
+            set grown 0
+            set keep {}
+            foreach r $left {
+                lassign $r x0 y0 x1 y1
+                lassign $region rx0 ry0 rx1 ry1
+                if {max($x0, $rx0) <= min($x1, $rx1) && max($y0, $ry0) <= min($y1, $ry1)
+                    && (max($x0, $rx0) < min($x1, $rx1) || max($y0, $ry0) < min($y1, $ry1))} {
+                    set region [list [expr {min($x0, $rx0)}] [expr {min($y0, $ry0)}] [expr {max($x1, $rx1)}] [expr {max($y1, $ry1)}]]
+                    set grown 1
+                } else {
+                    lappend keep $r
+                }
+            }
+            set left $keep
+        }
+    }
+    dict set check_cache $key $region
+    return $region
+}
+
+# The device records of CLASS and MODEL under CELL (INSTANCES, NETS), each a dict of instance
+# (its path from CELL), file and line of its record, model, x y (the lower left corner of its
+# region of LAYER in CELL's coordinates), w l (of the record), gate and terminals (nets). Any
+# other device is an error naming its file and line.
+proc ft::ArrayDevices {kit tree cell instances nets class model layer} {
+    set layer [TechType $layer]
+    set out {}
+    foreach instance $instances {
+        lassign $instance path def transform
+        set ext [dict get $tree $def ext]
+        set file [dict get $ext file]
+        set prefix [expr {$path eq "" ? "" : "$path/"}]
+        foreach record [dict get $ext devices] {
+            if {[dict get $record class] ne $class || [dict get $record model] ne $model} {
+                error "ft::check: $file holds a device of model [dict get $record model] (line\
+                       [dict get $record line]); the primitive is made of $model"
+            }
+            set region [DeviceRegion $tree $def $layer [dict get $record x] [dict get $record y]]
+            if {$region eq ""} {
+                error "ft::check: $file line [dict get $record line]: the device at [dict get $record x]\
+                       [dict get $record y] lies on no $layer of $def"
+            }
+            lassign [lindex [TransformRects $transform [list $region]] 0] x0 y0
+            lappend out [dict create instance $path file $file line [dict get $record line] \
+                model $model x $x0 y $y0 w [dict get $record w] l [dict get $record l] \
+                gate [NetName $nets $prefix[dict get $record gate]] \
+                terminals [lmap t [dict get $record terminals] {NetName $nets $prefix$t}]]
+        }
+    }
+    return $out
+}
+
+# The fingers of MOS FAMILY (kit mos record) of device DEV under CELL (INSTANCES, NETS). A finger
+# is a device record of the device's model; its gate is the region of the device's layer under
+# the record's corner, and its diffusion terminals are the diffusion beside the gate, from any
+# cell: a finger leaf holds its own diffusion on one side only, so that its record in the leaf's
+# .ext gives one side twice, and the other side is a column of the leaf beside it. Each finger is
+# a dict of instance, file, line, model, x y (the gate's lower left corner), w l (the gate's width
+# and length), gate (its net) and terminals (the nets on either side; one for a side without
+# diffusion). A finger whose gate lies over diffusion or over another gate, a finger that is not
+# a dummy with a side of its gate not wholly beside diffusion, or a device of another model is an
+# error.
+proc ft::MosFingers {kit tree cell instances nets dev family} {
+    variable bucket_um
+    set device [dict get $kit devices $dev]
+    set model [dict get $device model]
+    set gate_layer [TechType [dict get $device magic]]
+    set contact [TechType [dict get $family contact_layer]]
+    set tables [TechTables]
+    set plane [dict get $tables planes $gate_layer]
+    set diffusion ""
+    foreach residue [dict get $tables residues $contact] {
+        if {[dict get $tables planes $residue] eq $plane} { set diffusion $residue }
+    }
+    if {$diffusion eq ""} {
+        error "ft::check: the contact $contact of the fingers of $dev has no residue on the plane $plane of its gate $gate_layer"
+    }
+
+    # the diffusion of every cell, in CELL's coordinates
+    set size [U $bucket_um]
+    array set bucket {}
+    set pieces {}
+    foreach instance $instances {
+        lassign $instance path def transform
+        set prefix [expr {$path eq "" ? "" : "$path/"}]
+        foreach piece [DefDiffusion $kit $tree $def $diffusion $contact] {
+            lassign $piece rects node
+            set net [NetName $nets $prefix$node]
+            foreach r [TransformRects $transform $rects] {
+                set id [llength $pieces]
+                lappend pieces [list {*}$r $path $net]
+                BucketAdd bucket $size "" $id $r
+            }
+        }
+    }
+
+    # gates
+    set fingers {}
+    foreach instance $instances {
+        lassign $instance path def transform
+        set ext [dict get $tree $def ext]
+        set file [dict get $ext file]
+        set prefix [expr {$path eq "" ? "" : "$path/"}]
+        foreach record [dict get $ext devices] {
+            if {[dict get $record class] ne "msubckt" || [dict get $record model] ne $model} {
+                error "ft::check: $file holds a device of model [dict get $record model] (line\
+                       [dict get $record line]); the primitive is made of $model"
+            }
+            set region [DeviceRegion $tree $def $gate_layer [dict get $record x] [dict get $record y]]
+            if {$region eq ""} {
+                error "ft::check: $file line [dict get $record line]: the device at [dict get $record x]\
+                       [dict get $record y] lies on no $gate_layer of $def"
+            }
+            lappend fingers [dict create instance $path file $file line [dict get $record line] model $model \
+                box [lindex [TransformRects $transform [list $region]] 0] \
+                gate [NetName $nets $prefix[dict get $record gate]]]
+        }
+    }
+    array set gates {}
+    set i 0
+    foreach f $fingers {
+        BucketAdd gates $size "" $i [dict get $f box]
+        incr i
+    }
+
+    # diffusion beside each gate
+    set problems {}
+    set out {}
+    set i 0
+    foreach f $fingers {
+        lassign [dict get $f box] gx0 gy0 gx1 gy1
+        foreach id [BucketFind gates $size "" [dict get $f box]] {
+            if {$id <= $i} continue
+            lassign [dict get [lindex $fingers $id] box] x0 y0 x1 y1
+            if {max($x0, $gx0) < min($x1, $gx1) && max($y0, $gy0) < min($y1, $gy1)} {
+                lappend problems "the gate of [FingerName $f] lies over the gate of [FingerName [lindex $fingers $id]]"
+            }
+        }
+        set sides {left {} right {} bottom {} top {}}
+        set nets_at {left {} right {} bottom {} top {}}
+        foreach id [BucketFind bucket $size "" [dict get $f box]] {
+            lassign [lindex $pieces $id] x0 y0 x1 y1 path net
+            if {max($x0, $gx0) < min($x1, $gx1) && max($y0, $gy0) < min($y1, $gy1)} {
+                lappend problems "the gate of [FingerName $f] lies over the diffusion of [expr {$path eq [dict get $f instance] ? "its own cell" : [PathName $path]}]"
+                continue
+            }
+            set along ""
+            if {$x1 == $gx0 && max($y0, $gy0) < min($y1, $gy1)} {
+                set side left
+                set along [list [expr {max($y0, $gy0)}] [expr {min($y1, $gy1)}]]
+            } elseif {$x0 == $gx1 && max($y0, $gy0) < min($y1, $gy1)} {
+                set side right
+                set along [list [expr {max($y0, $gy0)}] [expr {min($y1, $gy1)}]]
+            } elseif {$y1 == $gy0 && max($x0, $gx0) < min($x1, $gx1)} {
+                set side bottom
+                set along [list [expr {max($x0, $gx0)}] [expr {min($x1, $gx1)}]]
+            } elseif {$y0 == $gy1 && max($x0, $gx0) < min($x1, $gx1)} {
+                set side top
+                set along [list [expr {max($x0, $gx0)}] [expr {min($x1, $gx1)}]]
+            }
+            if {$along eq ""} continue
+            dict lappend sides $side $along
+            if {$net ni [dict get $nets_at $side]} { dict lappend nets_at $side $net }
+        }
+        set across [expr {[llength [dict get $sides left]] || [llength [dict get $sides right]]}]
+        set along_y [expr {[llength [dict get $sides bottom]] || [llength [dict get $sides top]]}]
+        if {$across && $along_y} {
+            lappend problems "[FingerName $f] has diffusion beside its gate on sides of both axes"
+            continue
+        }
+        if {!$across && !$along_y} {
+            lappend problems "[FingerName $f] has no diffusion beside its gate"
+            continue
+        }
+        if {$across} {
+            set ends {left right}
+            set length [expr {$gy1 - $gy0}]
+            dict set f l [expr {$gx1 - $gx0}]
+            dict set f w $length
+        } else {
+            set ends {bottom top}
+            set length [expr {$gx1 - $gx0}]
+            dict set f l [expr {$gy1 - $gy0}]
+            dict set f w $length
+        }
+        set terminals {}
+        set faults {}
+        foreach side $ends {
+            set covered [Covered [dict get $sides $side]]
+            lappend terminals {*}[dict get $nets_at $side]
+            if {$covered == 0} {
+                set meets [GateBeside gates $size $fingers $i $side]
+                lappend faults "has no diffusion beside its gate on its $side[expr {$meets eq "" ? "" : ", where it meets the gate of $meets"}]"
+            } elseif {$covered < $length} {
+                lappend faults "meets diffusion along [Length $covered] um of the [Length $length] um of its gate's $side side"
+            }
+        }
+        dict set f x $gx0
+        dict set f y $gy0
+        dict set f terminals $terminals
+        set dummy [expr {[llength $terminals] > 0}]
+        foreach t $terminals {
+            if {$t ne [dict get $f gate]} { set dummy 0 }
+        }
+        if {[llength $faults] && !$dummy} {
+            foreach fault $faults { lappend problems "[FingerName $f] $fault" }
+        }
+        lappend out $f
+        incr i
+    }
+    if {[llength $problems]} {
+        set shown [lrange $problems 0 3]
+        if {[llength $problems] > 4} { lappend shown "and [expr {[llength $problems] - 4}] more" }
+        error "ft::check: the fingers of $cell cannot be read as devices: [join $shown {; }]"
+    }
+    return $out
+}
+
+# A finger's instance and position as messages name it: "finger_3p2_0 at 3.8 0.4 um".
+proc ft::FingerName {finger} {
+    lassign [dict get $finger box] x0 y0
+    return "[PathName [dict get $finger instance]] at [Length $x0] [Length $y0] um"
+}
+
+proc ft::PathName {path} {
+    return [expr {$path eq "" ? "the primitive's own paint" : $path}]
+}
+
+# The length covered by the intervals ALONG ({a b} ...), overlaps counted once.
+proc ft::Covered {along} {
+    set total 0
+    set end ""
+    foreach interval [lsort -integer -index 0 $along] {
+        lassign $interval a b
+        if {$end ne "" && $a < $end} { set a $end }
+        if {$b > $a} {
+            incr total [expr {$b - $a}]
+            set end $b
+        }
+    }
+    return $total
+}
+
+# The instance whose gate meets the SIDE of the gate of finger I of FINGERS (GATES: their bucket
+# index of SIZE), or "".
+proc ft::GateBeside {var size fingers i side} {
+    upvar 1 $var gates
+    lassign [dict get [lindex $fingers $i] box] gx0 gy0 gx1 gy1
+    foreach id [BucketFind gates $size "" [list $gx0 $gy0 $gx1 $gy1]] {
+        if {$id == $i} continue
+        lassign [dict get [lindex $fingers $id] box] x0 y0 x1 y1
+        set meets [switch -- $side {
+            left   { expr {$x1 == $gx0 && max($y0, $gy0) < min($y1, $gy1)} }
+            right  { expr {$x0 == $gx1 && max($y0, $gy0) < min($y1, $gy1)} }
+            bottom { expr {$y1 == $gy0 && max($x0, $gx0) < min($x1, $gx1)} }
+            top    { expr {$y0 == $gy1 && max($x0, $gx0) < min($x1, $gx1)} }
+        }]
+        if {$meets} { return [PathName [dict get [lindex $fingers $id] instance]] }
+    }
+    return ""
+}
+
+# The diffusion pieces of cell DEF of TREE, of the types DIFFUSION and CONTACT, that are its own
+# paint: one {rects node} a piece, the node of DEF's .ext that the piece is on. A node's corner
+# in the .ext (the first tile Magic found of it) lies on the paint of the node's type, which is
+# joined to the piece through the cell's contacts.
+proc ft::DefDiffusion {kit tree def diffusion contact} {
+    variable check_cache
+    set key [list diffusion $def $diffusion]
+    if {[dict exists $check_cache $key]} { return [dict get $check_cache $key] }
+    set mag [dict get $tree $def mag]
+    set rects [dict get $mag rects]
+    if {![dict exists $rects $diffusion] && ![dict exists $rects $contact]} {
+        dict set check_cache $key {}
+        return {}
+    }
+    set keys [TraceKeys $kit]
+    dict set keys $diffusion [list $diffusion]
+    dict set keys $contact [lsort -unique [concat [expr {[dict exists $keys $contact] ? [dict get $keys $contact] : {}}] $diffusion]]
+    set pieces [ItemPieces [lindex [TracePieces [lindex [OwnItems $mag $keys] 1]] 1]]
+
+    set tables [TechTables]
+    set ext [dict get $tree $def ext]
+    set out {}
+    foreach piece $pieces {
+        if {![dict exists $piece $diffusion]} continue
+        set node ""
+        dict for {name record} [dict get $ext nodes] {
+            lassign $record x y type
+            if {![dict exists $tables names $type]} continue
+            set type [dict get $tables names $type]
+            if {![dict exists $keys $type]} continue
+            foreach k [dict get $keys $type] {
+                if {![dict exists $piece $k]} continue
+                foreach r [dict get $piece $k] {
+                    lassign $r x0 y0 x1 y1
+                    if {$x0 <= $x && $x < $x1 && $y0 <= $y && $y < $y1} { set node $name }
+                }
+            }
+            if {$node ne ""} break
+        }
+        if {$node eq ""} {
+            lassign [lindex [dict get $piece $diffusion] 0] x0 y0
+            error "ft::check: [dict get $ext file] has no node on the diffusion of $def at $x0 $y0"
+        }
+        lappend out [list [dict get $piece $diffusion] $node]
+    }
+    dict set check_cache $key $out
+    return $out
+}
+
+# The properties KEYS of primitive CELL (its PROPERTIES), each a whole number of at least 0 or a
+# list of them: an error names the first that is missing or garbled.
+proc ft::WholeProperties {cell properties keys} {
+    foreach key $keys {
+        if {![dict exists $properties $key]} {
+            error "ft::check: primitive $cell has no property $key"
+        }
+        set value [dict get $properties $key]
+        set whole [expr {[string is list $value] && [llength $value]}]
+        if {$whole} {
+            foreach v $value {
+                if {![regexp {^(0|[1-9][0-9]*)$} $v]} { set whole 0 }
+            }
+        }
+        if {!$whole} {
+            error "ft::check: primitive $cell has a property $key of '$value', which is not whole numbers of at least 0"
+        }
+    }
+}
+
+# The properties KEYS of primitive CELL must be there.
+proc ft::NeedProperties {cell properties keys} {
+    foreach key $keys {
+        if {![dict exists $properties $key]} {
+            error "ft::check: primitive $cell has no property $key"
+        }
+    }
+}
+
+# PORTS
+
+# The breaches of the ports rule, each naming a port: every port of PORTS (names, in order) on a
+# net of its own (NETS); each of DRAINS the drain of exactly one device of DEVICES (device name
+# -> {its drain nets, its gate net}); no device's drain on the net of SOURCE or BODY ("" for
+# none).
+proc ft::PortBreaches {nets ports drains devices source body} {
+    set breaches {}
+    set by_net {}
+    foreach port $ports {
+        dict lappend by_net [NetName $nets $port] $port
+    }
+    dict for {net names} $by_net {
+        if {[llength $names] > 1} {
+            lappend breaches "[Alternatives $names and] are one net"
+        }
+    }
+    foreach port $drains {
+        set net [NetName $nets $port]
+        set of {}
+        dict for {device record} $devices {
+            if {$net in [lindex $record 0]} { lappend of $device }
+        }
+        if {![llength $of]} {
+            lappend breaches "$port is the drain of no device"
+        } elseif {[llength $of] > 1} {
+            lappend breaches "$port is the drain of [llength $of] devices ([join $of {, }])"
+        }
+    }
+    foreach port [list $source $body] {
+        if {$port eq ""} continue
+        set net [NetName $nets $port]
+        dict for {device record} $devices {
+            lassign $record drain gate
+            if {$net in $drain} { lappend breaches "a device of gate $gate has its drain on $port" }
+        }
+    }
+    return $breaches
+}
+
+# TRACE
+# Ring and strip ties are traced through metal, contacts and local interconnect by a pass of
+# the check's own over the rects of the .mag text, never through well or substrate, which
+# Magic's extraction joins to every psub tap. A type is traced when it lies on a plane of the
+# kit's routing layers or is the tap diffusion of a kit tap; each traced type has keys (its
+# plane, or the tap type itself, and for a contact the keys of its residues), and two rects
+# that touch along an edge or overlap are joined when they share a key.
+
+# The layer table of the loaded tech, read from its file: names (every name of a type -> the
+# type's first name, as Magic writes it in a .mag), planes (type -> plane) and residues
+# (contact -> its residues).
+proc ft::TechTables {} {
+    variable tech_tables
+    set file [tech filename]
+    if {[dict exists $tech_tables $file]} { return [dict get $tech_tables $file] }
+    if {[catch {open $file r} channel]} {
+        error "ft::check: cannot read the tech file $file for its layer table"
+    }
+    set text [read $channel]
+    close $channel
+    set names {}
+    set planes {}
+    set contacts {}
+    set section ""
+    foreach line [split $text \n] {
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {$line eq ""} continue
+        if {$section eq ""} {
+            if {$line in {types contact}} { set section $line }
+            continue
+        }
+        if {$line eq "end"} {
+            set section ""
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {$section eq "types"} {
+            lassign $words plane list
+            set plane [string trimleft $plane -]
+            set aliases [split $list ,]
+            set first [lindex $aliases 0]
+            foreach alias $aliases { dict set names $alias $first }
+            dict set planes $first $plane
+        } elseif {[lindex $words 0] ne "stackable"} {
+            lappend contacts $words
+        }
+    }
+    set residues {}
+    foreach words $contacts {
+        set list {}
+        foreach name $words {
+            if {![dict exists $names $name]} {
+                error "ft::check: the contact line '$words' of $file names a type '$name' that its types section lacks"
+            }
+            lappend list [dict get $names $name]
+        }
+        dict set residues [lindex $list 0] [lrange $list 1 end]
+    }
+    if {![dict size $planes] || ![dict size $residues]} {
+        error "ft::check: $file has no types or no contact section for a layer table"
+    }
+    set tables [dict create names $names planes $planes residues $residues]
+    dict set tech_tables $file $tables
+    return $tables
+}
+
+# The first name of the tech's type NAME.
+proc ft::TechType {name} {
+    set names [dict get [TechTables] names]
+    if {![dict exists $names $name]} {
+        error "ft::check: '$name' is not a type of tech [tech name]"
+    }
+    return [dict get $names $name]
+}
+
+# The traced types of KIT and their keys: a dict of type -> keys.
+proc ft::TraceKeys {kit} {
+    variable check_cache
+    if {[dict exists $check_cache trace_keys]} { return [dict get $check_cache trace_keys] }
+    set tables [TechTables]
+    set route [dict get $kit route]
+    set routing [lmap key {tie strap spine stub via} {dict get $route $key}]
+    set taps {}
     dict for {name tap} [dict get $kit taps] {
-        if {[dict exists $tap well]} { lappend wells [dict get $tap well] }
+        lappend routing [dict get $tap metal] [dict get $tap bridge]
+        lappend taps [TechType [dict get $tap tap_layer]]
     }
-    dict for {name family} [dict get $kit mos] {
-        if {[dict exists $family well_layer]} { lappend wells [dict get $family well_layer] }
+    set wiring [lsort -unique [lmap layer $routing {dict get $tables planes [TechType $layer]}]]
+    set keys {}
+    dict for {type plane} [dict get $tables planes] {
+        if {[dict exists $tables residues $type]} {
+            set list {}
+            foreach residue [dict get $tables residues $type] {
+                set key [TraceKey $tables $wiring $taps $residue]
+                if {$key ne "" && $key ni $list} { lappend list $key }
+            }
+        } else {
+            set key [TraceKey $tables $wiring $taps $type]
+            set list [expr {$key eq "" ? {} : [list $key]}]
+        }
+        if {[llength $list]} { dict set keys $type $list }
     }
-    return [lsort -unique $wells]
+    dict set check_cache trace_keys $keys
+    return $keys
 }
 
-# Erases the kit's wells over the whole edit cell, because Magic's net selection joins an n-tap
-# to its n-well.
-proc ft::EraseWells {kit} {
-    select top cell
-    box values {*}[select bbox]
-    select clear
-    foreach layer [KitWells $kit] {
-        erase $layer
+proc ft::TraceKey {tables wiring taps type} {
+    set plane [dict get $tables planes $type]
+    if {$plane in $wiring} { return $plane }
+    if {$type in $taps} { return $type }
+    return ""
+}
+
+# The items of the own paint of cell MAG (ReadMag) whose types have KEYS (type -> keys): one
+# {piece key x0 y0 x1 y1} for each rect and key, the rects numbered as pieces from 0. Returns
+# {count items}, count the number of pieces.
+proc ft::OwnItems {mag keys} {
+    set tables [TechTables]
+    set items {}
+    set piece 0
+    dict for {layer rects} [dict get $mag rects] {
+        set type [expr {[dict exists $tables names $layer] ? [dict get $tables names $layer] : $layer}]
+        if {![dict exists $keys $type]} continue
+        set list [dict get $keys $type]
+        foreach r $rects {
+            foreach key $list {
+                lappend items [list $piece $key {*}$r]
+            }
+            incr piece
+        }
+    }
+    return [list $piece $items]
+}
+
+# ITEMS ({piece key x0 y0 x1 y1} ...) through TRANSFORM, their pieces moved on by BASE.
+proc ft::TransformItems {transform items base} {
+    lassign $transform a b c d e f
+    if {$a == 1 && $b == 0 && $d == 0 && $e == 1} {
+        return [lmap item $items {
+            lassign $item p k x0 y0 x1 y1
+            list [expr {$p + $base}] $k [expr {$x0 + $c}] [expr {$y0 + $f}] [expr {$x1 + $c}] [expr {$y1 + $f}]
+        }]
+    }
+    return [lmap item $items {
+        lassign $item p k x0 y0 x1 y1
+        set u0 [expr {$a * $x0 + $b * $y0 + $c}]
+        set u1 [expr {$a * $x1 + $b * $y1 + $c}]
+        set v0 [expr {$d * $x0 + $e * $y0 + $f}]
+        set v1 [expr {$d * $x1 + $e * $y1 + $f}]
+        list [expr {$p + $base}] $k [expr {min($u0, $u1)}] [expr {min($v0, $v1)}] [expr {max($u0, $u1)}] [expr {max($v0, $v1)}]
+    }]
+}
+
+# The items of cell DEF of TREE and of its children, in DEF's coordinates: {count items} as
+# OwnItems gives, each child piece one piece.
+proc ft::TraceItems {kit tree def} {
+    set mag [dict get $tree $def mag]
+    lassign [OwnItems $mag [TraceKeys $kit]] base items
+    foreach use [dict get $mag uses] {
+        lassign $use child - transform
+        lassign [TraceSummary $kit $tree $child] count list
+        lappend items {*}[TransformItems $transform $list $base]
+        incr base $count
+    }
+    return [list $base $items]
+}
+
+# The traced pieces of cell DEF of TREE, its own paint and its children's pieces joined:
+# {count items} as OwnItems gives, in DEF's coordinates. Worked out once a definition.
+proc ft::TraceSummary {kit tree def} {
+    variable check_cache
+    set key [list summary $def]
+    if {[dict exists $check_cache $key]} { return [dict get $check_cache $key] }
+    set summary [TracePieces [lindex [TraceItems $kit $tree $def] 1]]
+    dict set check_cache $key $summary
+    return $summary
+}
+
+# ITEMS ({piece key x0 y0 x1 y1} ...) joined into pieces: {count items}, the pieces numbered
+# from 0 again. Rects of one key that abut in a row or a column are merged first, which leaves
+# few rects of a ring or a strip of leaves.
+proc ft::TracePieces {items} {
+    variable bucket_um
+    array set parent {}
+    set by_key {}
+    foreach item $items {
+        lassign $item piece key x0 y0 x1 y1
+        dict lappend by_key $key [list $x0 $y0 $x1 $y1 $piece]
+    }
+    set size [U $bucket_um]
+    set merged {}
+    dict for {key rects} $by_key {
+        set rects [MergeIds $rects parent]
+        array unset bucket
+        array set bucket {}
+        set i 0
+        foreach r $rects {
+            lassign $r ax0 ay0 ax1 ay1 aid
+            foreach other [BucketFind bucket $size "" $r] {
+                lassign [lindex $rects $other] bx0 by0 bx1 by1 bid
+                if {max($ax0, $bx0) <= min($ax1, $bx1) && max($ay0, $by0) <= min($ay1, $by1)
+                    && (max($ax0, $bx0) < min($ax1, $bx1) || max($ay0, $by0) < min($ay1, $by1))} {
+                    IdUnion parent $aid $bid
+                }
+            }
+            BucketAdd bucket $size "" $i $r
+            incr i
+        }
+        dict set merged $key $rects
+    }
+    set number {}
+    set out {}
+    dict for {key rects} $merged {
+        foreach r $rects {
+            lassign $r x0 y0 x1 y1 id
+            set root [IdFind parent $id]
+            if {![dict exists $number $root]} { dict set number $root [dict size $number] }
+            lappend out [list [dict get $number $root] $key $x0 $y0 $x1 $y1]
+        }
+    }
+    return [list [dict size $number] $out]
+}
+
+# ITEMS ({piece key x0 y0 x1 y1} ...) as a list of pieces, each a dict of key -> rects.
+proc ft::ItemPieces {items} {
+    set pieces {}
+    foreach item $items {
+        lassign $item piece key x0 y0 x1 y1
+        dict lappend pieces $piece $key [list $x0 $y0 $x1 $y1]
+    }
+    set out {}
+    foreach piece [lsort -integer [dict keys $pieces]] {
+        set dict {}
+        foreach {key rect} [dict get $pieces $piece] {
+            dict lappend dict $key $rect
+        }
+        lappend out $dict
+    }
+    return $out
+}
+
+proc ft::IdFind {var id} {
+    upvar 1 $var parent
+    set root $id
+    while {[info exists parent($root)]} { set root $parent($root) }
+    while {$id != $root} {
+        set next $parent($id)
+        set parent($id) $root
+        set id $next
+    }
+    return $root
+}
+
+proc ft::IdUnion {var a b} {
+    upvar 1 $var parent
+    set ra [IdFind parent $a]
+    set rb [IdFind parent $b]
+    if {$ra != $rb} { set parent($rb) $ra }
+}
+
+# RECTS ({x0 y0 x1 y1 id} ...) with the rects that share a row span and touch or overlap along
+# it merged, then those that share a column span, until nothing merges; the ids of merged rects
+# are joined in the array VAR.
+proc ft::MergeIds {rects var} {
+    upvar 1 $var parent
+    set count [llength $rects]
+    for {set round 0} {$round < 8} {incr round} {
+        foreach axis {0 1} {
+            set groups {}
+            foreach r $rects {
+                lassign $r x0 y0 x1 y1 id
+                if {$axis == 0} {
+                    dict lappend groups "$y0 $y1" [list $x0 $x1 $id]
+                } else {
+                    dict lappend groups "$x0 $x1" [list $y0 $y1 $id]
+                }
+            }
+            set rects {}
+            dict for {span list} $groups {
+                lassign $span s0 s1
+                if {[llength $list] > 1} { set list [lsort -integer -index 0 $list] }
+                lassign [lindex $list 0] a0 a1 aid
+                foreach item [lrange $list 1 end] {
+                    lassign $item b0 b1 bid
+                    if {$b0 <= $a1} {
+                        if {$b1 > $a1} { set a1 $b1 }
+                        if {$bid != $aid} { IdUnion parent $aid $bid }
+                    } else {
+                        lappend rects [expr {$axis == 0 ? [list $a0 $s0 $a1 $s1 $aid] : [list $s0 $a0 $s1 $a1 $aid]}]
+                        lassign $item a0 a1 aid
+                    }
+                }
+                lappend rects [expr {$axis == 0 ? [list $a0 $s0 $a1 $s1 $aid] : [list $s0 $a0 $s1 $a1 $aid]}]
+            }
+        }
+        if {[llength $rects] == $count} break
+        set count [llength $rects]
+    }
+    return $rects
+}
+
+# RECTS ({x0 y0 x1 y1} ...) merged as MergeIds merges them: the same area in fewer rects.
+proc ft::MergeRects {rects} {
+    array set parent {}
+    lmap r [MergeIds [lmap r $rects {list {*}$r 0}] parent] {lrange $r 0 3}
+}
+
+# SPATIAL INDEX
+# Buckets of SIZE internal units in the array VAR, keyed PREFIX "i,j". A rect goes into every
+# bucket that its closed box meets, so that two rects that touch share a bucket.
+
+proc ft::BucketAdd {var size prefix id rect} {
+    upvar 1 $var bucket
+    lassign $rect x0 y0 x1 y1
+    set j0 [expr {$y0 / $size}]
+    set j1 [expr {$y1 / $size}]
+    for {set i [expr {$x0 / $size}]} {$i <= $x1 / $size} {incr i} {
+        for {set j $j0} {$j <= $j1} {incr j} {
+            lappend bucket($prefix$i,$j) $id
+        }
     }
 }
 
-# Selects the net of PORT ({layer x0 y0 x1 y1}) in the edit cell and deletes it; 0 when the port
-# has no paint of its own layer. The net is found from a rect of the port's layer in LAYOUT
-# (ReadMag), because Magic's net selection of a layer does not start on a contact that holds it
-# (a port over an mcon), and takes paint next to the box when there is none under it.
-proc ft::DeleteNet {port layout} {
-    lassign $port layer px0 py0 px1 py1
-    set start ""
-    if {[dict exists $layout rects $layer]} {
-        foreach r [dict get $layout rects $layer] {
-            lassign $r x0 y0 x1 y1
-            if {max($x0, $px0) < min($x1, $px1) && max($y0, $py0) < min($y1, $py1)} {
-                set start [list [expr {max($x0, $px0)}] [expr {max($y0, $py0)}]]
+# The ids of the array VAR in the buckets of PREFIX that RECT meets, each once.
+proc ft::BucketFind {var size prefix rect} {
+    upvar 1 $var bucket
+    lassign $rect x0 y0 x1 y1
+    set j0 [expr {$y0 / $size}]
+    set j1 [expr {$y1 / $size}]
+    set found {}
+    for {set i [expr {$x0 / $size}]} {$i <= $x1 / $size} {incr i} {
+        for {set j $j0} {$j <= $j1} {incr j} {
+            if {[info exists bucket($prefix$i,$j)]} { lappend found {*}$bucket($prefix$i,$j) }
+        }
+    }
+    return [lsort -integer -unique $found]
+}
+
+# THE TRACE OF A PRIMITIVE
+# The primitive's own paint and its children's pieces are the items of a world, held in the
+# arrays trace_item (id -> {piece key x0 y0 x1 y1}), trace_piece (piece -> item ids),
+# trace_inside (piece -> 1 when the piece lies within the box of the primitive's own paint)
+# and trace_bucket (by key). The children that hold tap diffusion (strip leaves, the ring) are
+# read in at once and their rects of one key merged, as in a summary, but a piece within the
+# box is never merged with one that is not, because the strips' ties to the side edges are
+# traced within the box alone. Any other child's pieces are brought in only when the trace
+# comes near the child's box (trace_use, trace_use_bucket), so that the fingers that no tie
+# comes near are never read.
+
+# Sets up the world of CELL of TREE, OWN the box of its own paint.
+proc ft::TraceWorld {kit tree cell own} {
+    variable bucket_um
+    variable trace_item
+    variable trace_piece
+    variable trace_inside
+    variable trace_bucket
+    variable trace_use
+    variable trace_use_bucket
+    variable trace_near
+    variable trace_state
+    foreach name {trace_item trace_piece trace_inside trace_bucket trace_near trace_use trace_use_bucket} {
+        array unset $name
+    }
+    set size [U $bucket_um]
+    set taps [TraceTaps $kit]
+    set trace_state [dict create kit $kit tree $tree own $own size $size items 0 pieces 0 taps {}]
+    set mag [dict get $tree $cell mag]
+    lassign [OwnItems $mag [TraceKeys $kit]] count items
+    TraceAdd $items $count
+
+    # children with tap diffusion, merged
+    set eager {}
+    set base 0
+    set u 0
+    foreach use [dict get $mag uses] {
+        lassign $use child - transform
+        lassign [TraceSummary $kit $tree $child] count list
+        if {![llength $list]} continue
+        set tapped 0
+        foreach item $list {
+            if {[lindex $item 1] in $taps} {
+                set tapped 1
                 break
             }
         }
+        if {$tapped} {
+            lappend eager {*}[TransformItems $transform $list $base]
+            incr base $count
+            continue
+        }
+        set box [lindex [TransformRects $transform [list [TraceBox $kit $tree $child]]] 0]
+        set trace_use($u) [list $child $transform $box]
+        BucketAdd trace_use_bucket $size "" $u $box
+        incr u
     }
-    if {$start eq ""} { return 0 }
-    lassign $start x y
-    box values $x $y [expr {$x + 1}] [expr {$y + 1}]
-    select clear
-    select net $layer
-    if {[lindex [what -list] 0] eq ""} {
-        select clear
-        return 0
+    lassign $own ox0 oy0 ox1 oy1
+    array set inside {}
+    foreach item $eager {
+        lassign $item piece key x0 y0 x1 y1
+        if {![info exists inside($piece)]} { set inside($piece) 1 }
+        if {$x0 < $ox0 || $y0 < $oy0 || $x1 > $ox1 || $y1 > $oy1} { set inside($piece) 0 }
     }
-    delete
-    select clear
-    return 1
+    set groups {}
+    foreach item $eager {
+        lassign $item piece key x0 y0 x1 y1
+        dict lappend groups [list $key $inside($piece)] [list $x0 $y0 $x1 $y1 $piece]
+    }
+    array set parent {}
+    set merged {}
+    dict for {group rects} $groups {
+        lappend merged [lindex $group 0] [MergeIds $rects parent]
+    }
+    set number {}
+    set items {}
+    foreach {key rects} $merged {
+        foreach r $rects {
+            lassign $r x0 y0 x1 y1 piece
+            set root [IdFind parent $piece]
+            if {![dict exists $number $root]} { dict set number $root [dict size $number] }
+            lappend items [list [dict get $number $root] $key $x0 $y0 $x1 $y1]
+        }
+    }
+    TraceAdd $items [dict size $number]
 }
 
-# The edit cell has paint of one of LAYERS at POINT {x y}.
-proc ft::HasPaint {point layers} {
-    lassign $point x y
-    box values $x $y [expr {$x + 1}] [expr {$y + 1}]
-    select clear
-    select area [join $layers ,]
-    set found [lindex [what -list] 0]
-    select clear
-    return [expr {[llength $found] > 0}]
+# The tap types of KIT, which are keys of their own.
+proc ft::TraceTaps {kit} {
+    set taps {}
+    dict for {name tap} [dict get $kit taps] {
+        lappend taps [TechType [dict get $tap tap_layer]]
+    }
+    return [lsort -unique $taps]
 }
 
-# The x range {x0 x1} of the net through the paint of LAYERS at POINT in the edit cell, or
-# {"" ""} when there is none.
-proc ft::NetSpan {point layers} {
-    lassign $point x y
-    box values $x $y [expr {$x + 1}] [expr {$y + 1}]
-    select clear
-    select net [join $layers ,]
-    if {[lindex [what -list] 0] eq ""} {
-        select clear
-        return {"" ""}
+# The box of the traced pieces of cell DEF, or "" when it has none.
+proc ft::TraceBox {kit tree def} {
+    variable check_cache
+    set key [list box $def]
+    if {[dict exists $check_cache $key]} { return [dict get $check_cache $key] }
+    set items [lindex [TraceSummary $kit $tree $def] 1]
+    set box ""
+    if {[llength $items]} {
+        set box [list [lindex [lsort -integer -index 2 $items] 0 2] [lindex [lsort -integer -index 3 $items] 0 3] \
+                      [lindex [lsort -integer -index 4 $items] end 4] [lindex [lsort -integer -index 5 $items] end 5]]
     }
-    lassign [select bbox] x0 - x1 -
-    select clear
+    dict set check_cache $key $box
+    return $box
+}
+
+# Adds ITEMS ({piece key x0 y0 x1 y1}, their COUNT pieces numbered from 0) to the world as new
+# pieces.
+proc ft::TraceAdd {items count} {
+    variable trace_item
+    variable trace_piece
+    variable trace_inside
+    variable trace_bucket
+    variable trace_state
+    lassign [dict get $trace_state own] ox0 oy0 ox1 oy1
+    set size [dict get $trace_state size]
+    set base [dict get $trace_state pieces]
+    set id [dict get $trace_state items]
+    set taps [TraceTaps [dict get $trace_state kit]]
+    set tap_rects [dict get $trace_state taps]
+    foreach item $items {
+        lassign $item piece key x0 y0 x1 y1
+        set piece [expr {$piece + $base}]
+        set trace_item($id) [list $piece $key $x0 $y0 $x1 $y1]
+        lappend trace_piece($piece) $id
+        if {![info exists trace_inside($piece)]} { set trace_inside($piece) 1 }
+        if {$x0 < $ox0 || $y0 < $oy0 || $x1 > $ox1 || $y1 > $oy1} { set trace_inside($piece) 0 }
+        BucketAdd trace_bucket $size $key, $id [list $x0 $y0 $x1 $y1]
+        if {$key in $taps} { dict lappend tap_rects $key [list $x0 $y0 $x1 $y1] }
+        incr id
+    }
+    dict set trace_state items $id
+    dict set trace_state taps $tap_rects
+    dict set trace_state pieces [expr {$base + $count}]
+}
+
+# Brings the pieces of every child whose box meets BOX into the world, once each.
+proc ft::TraceNear {box} {
+    variable trace_use
+    variable trace_use_bucket
+    variable trace_state
+    set size [dict get $trace_state size]
+    lassign $box ax0 ay0 ax1 ay1
+    foreach u [BucketFind trace_use_bucket $size "" $box] {
+        set use $trace_use($u)
+        if {$use eq ""} continue
+        lassign $use child transform near
+        lassign $near bx0 by0 bx1 by1
+        if {max($ax0, $bx0) > min($ax1, $bx1) || max($ay0, $by0) > min($ay1, $by1)} continue
+        set trace_use($u) ""
+        lassign [TraceSummary [dict get $trace_state kit] [dict get $trace_state tree] $child] count items
+        TraceAdd [TransformItems $transform $items 0] $count
+    }
+}
+
+# The items of KEY in the world that overlap BOX with some area (a port's box).
+proc ft::TraceUnder {key box} {
+    variable trace_item
+    variable trace_bucket
+    variable trace_state
+    TraceNear $box
+    lassign $box bx0 by0 bx1 by1
+    set found {}
+    foreach id [BucketFind trace_bucket [dict get $trace_state size] $key, $box] {
+        lassign $trace_item($id) - - x0 y0 x1 y1
+        if {max($x0, $bx0) < min($x1, $bx1) && max($y0, $by0) < min($y1, $by1)} {
+            lappend found $id
+        }
+    }
+    return $found
+}
+
+# The items of KEY in the world under POINT {x y}, taken as the unit square above and right of it.
+proc ft::TraceAt {key point} {
+    lassign $point x y
+    return [TraceUnder $key [list $x $y [expr {$x + 1}] [expr {$y + 1}]]]
+}
+
+# The pieces joined to the items START, as a dict of piece -> 1; with INSIDE only through
+# pieces within the box of the primitive's own paint.
+proc ft::TraceFrom {start inside} {
+    variable trace_item
+    variable trace_piece
+    variable trace_inside
+    variable trace_bucket
+    variable trace_near
+    variable trace_state
+    set size [dict get $trace_state size]
+    set seen {}
+    set queue {}
+    foreach id $start {
+        set piece [lindex $trace_item($id) 0]
+        if {$inside && !$trace_inside($piece)} continue
+        if {![dict exists $seen $piece]} {
+            dict set seen $piece 1
+            lappend queue $piece
+        }
+    }
+    while {[llength $queue]} {
+        set next {}
+        foreach piece $queue {
+            foreach id $trace_piece($piece) {
+                lassign $trace_item($id) - key ax0 ay0 ax1 ay1
+                set box [list $ax0 $ay0 $ax1 $ay1]
+                if {![info exists trace_near($id)]} {
+                    set trace_near($id) 1
+                    TraceNear $box
+                }
+                foreach other [BucketFind trace_bucket $size $key, $box] {
+                    lassign $trace_item($other) p - bx0 by0 bx1 by1
+                    if {[dict exists $seen $p] || ($inside && !$trace_inside($p))} continue
+                    if {max($ax0, $bx0) <= min($ax1, $bx1) && max($ay0, $by0) <= min($ay1, $by1)
+                        && (max($ax0, $bx0) < min($ax1, $bx1) || max($ay0, $by0) < min($ay1, $by1))} {
+                        dict set seen $p 1
+                        lappend next $p
+                    }
+                }
+            }
+        }
+        set queue $next
+    }
+    return $seen
+}
+
+# The x range {x0 x1} of the items of the pieces PIECES (a dict as TraceFrom gives), or {"" ""}.
+proc ft::TraceSpan {pieces} {
+    variable trace_item
+    variable trace_piece
+    set x0 ""
+    set x1 ""
+    foreach piece [dict keys $pieces] {
+        foreach id $trace_piece($piece) {
+            lassign $trace_item($id) - - ax0 - ax1 -
+            if {$x0 eq "" || $ax0 < $x0} { set x0 $ax0 }
+            if {$x1 eq "" || $ax1 > $x1} { set x1 $ax1 }
+        }
+    }
     return [list $x0 $x1]
+}
+
+# The rects of the tap type KEY in the world: a layout dict as ReadMag gives, of the one layer
+# KEY. The children that hold them are read in whole by TraceWorld.
+proc ft::TraceRects {key} {
+    variable trace_state
+    set rects [expr {[dict exists $trace_state taps $key] ? [dict get $trace_state taps $key] : {}}]
+    return [dict create rects [dict create $key $rects]]
+}
+
+# The ring and strip ties of a primitive in its world (TraceWorld): RING (RingPieces, or "" for
+# none) and STRIPS (StripPieces), each piece's point traced from PORT ({layer x0 y0 x1 y1}, the
+# port b) through the whole world, and each strip's pieces traced within the box OWN to its side
+# edges. RING gets tied, each strip tied, left and right.
+proc ft::TraceTies {port ring ring_key strips strip_key own} {
+    lassign $port layer px0 py0 px1 py1
+    set start {}
+    foreach key [dict get [TraceKeys [Kit ft::check]] [TechType $layer]] {
+        lappend start {*}[TraceUnder $key [list $px0 $py0 $px1 $py1]]
+    }
+    set found [expr {[llength $start] > 0}]
+    set reached [TraceFrom $start 0]
+
+    if {$ring ne ""} {
+        dict set ring tied [expr {$found && [llength [dict get $ring points]]}]
+        foreach point [dict get $ring points] {
+            if {![TraceReached $reached [TraceAt $ring_key $point]]} { dict set ring tied 0 }
+        }
+    }
+    lassign $own ox0 - ox1 -
+    set strips [lmap strip $strips {
+        dict set strip tied [expr {$found && [llength [dict get $strip points]]}]
+        dict set strip left 0
+        dict set strip right 0
+        foreach point [dict get $strip points] {
+            set at [TraceAt $strip_key $point]
+            if {![TraceReached $reached $at]} { dict set strip tied 0 }
+            lassign [TraceSpan [TraceFrom $at 1]] nx0 nx1
+            if {$nx0 ne "" && $nx0 <= $ox0} { dict set strip left 1 }
+            if {$nx1 ne "" && $nx1 >= $ox1} { dict set strip right 1 }
+        }
+        set strip
+    }]
+    return [list $ring $strips]
+}
+
+# Some item of ITEMS is in a piece of REACHED (TraceFrom).
+proc ft::TraceReached {reached items} {
+    variable trace_item
+    foreach id $items {
+        if {[dict exists $reached [lindex $trace_item($id) 0]]} { return 1 }
+    }
+    return 0
 }
 
 # RING AND STRIPS
@@ -485,7 +1500,7 @@ proc ft::RingPieces {layout layers interior fingers} {
     }
     set result [dict create points {} pieces 0 outside [llength $fingers] fingers [llength $fingers]]
     if {![llength $rects]} { return $result }
-    set grid [CoverGrid $rects]
+    set grid [CoverGrid [MergeRects $rects]]
     set points [Pieces $grid]
     set reached [Outside $grid]
     set outside 0
@@ -519,7 +1534,7 @@ proc ft::StripPieces {layout layers interior ties} {
                 if {[Within $r $interior] && $y0 < $ty1 && $y1 > $ty0} { lappend rects $r }
             }
         }
-        set points [expr {[llength $rects] ? [Pieces [CoverGrid $rects]] : {}}]
+        set points [expr {[llength $rects] ? [Pieces [CoverGrid [MergeRects $rects]]] : {}}]
         lappend strips [dict create points $points pieces [llength $points]]
     }
     return $strips
@@ -637,64 +1652,12 @@ proc ft::Outside {grid} {
     return $reached
 }
 
-# DEVICES
+# CENTROIDS
 
-# The fingers of MODEL among the devices of EXT (ReadExt), SOURCE the name of the common source:
-# one dict a finger with point (a corner of its gate), x, y, w, l, dummy (its gate and every
-# diffusion terminal on one net) and device, the name of its gate and drain nets. Any other
-# device, no finger at all, or fingers of unequal size are errors naming FILE.
-proc ft::Fingers {ext model source file} {
-    set fingers {}
-    foreach device [dict get $ext devices] {
-        if {[dict get $device model] ne $model} {
-            error "ft::check: $file holds a device of model [dict get $device model] (line\
-                   [dict get $device line]); the primitive is made of $model"
-        }
-        set gate [dict get $device gate]
-        set terminals [dict get $device terminals]
-        set dummy 1
-        foreach t $terminals {
-            if {$t ne $gate} { set dummy 0 }
-        }
-        set drains [lsort -unique [lmap t $terminals {expr {$t eq $source ? [continue] : $t}}]]
-        if {![llength $drains]} { set drains [list $source] }
-        dict set device dummy $dummy
-        dict set device drain [join $drains +]
-        dict set device point [list [expr {[dict get $device x] + 1}] [expr {[dict get $device y] + 1}]]
-        lappend fingers $device
-    }
-    set active [lmap f $fingers {expr {[dict get $f dummy] ? [continue] : $f}}]
-    if {![llength $active]} {
-        error "ft::check: $file holds no finger of $model that is not a dummy"
-    }
-    set sizes [lsort -unique [lmap f $active {list [dict get $f w] [dict get $f l]}]]
-    if {[llength $sizes] > 1} {
-        error "ft::check: $file holds fingers of [llength $sizes] sizes that are not dummies (w l:\
-               [join $sizes {, }]); the centroids are read from one corner of each gate, which needs\
-               fingers of one size"
-    }
-
-    # device names: the drain, and the gate as well where two devices share a drain
-    set keys [lsort -unique [lmap f $active {list [dict get $f drain] [dict get $f gate]}]]
-    set drains [lmap k $keys {lindex $k 0}]
-    set out {}
-    foreach f $fingers {
-        if {[dict get $f dummy]} {
-            dict set f device ""
-        } elseif {[llength [lsearch -all -exact $drains [dict get $f drain]]] > 1} {
-            dict set f device "[dict get $f drain]/[dict get $f gate]"
-        } else {
-            dict set f device [dict get $f drain]
-        }
-        lappend out $f
-    }
-    return $out
-}
-
-# Each device's centroid offset from the group's, from FINGERS (Fingers; dummies left out), in
-# internal units: a dict of offsets (device -> {dx dy}) and worst {device axis value}, the
-# largest magnitude over every device and both axes. Every finger has the same size, so each
-# weighs the same.
+# Each device's centroid offset from the group's, from FINGERS (devices or units, each a dict
+# with point, device and dummy; dummies left out), in internal units: a dict of offsets
+# (device -> {dx dy}) and worst {device axis value}, the largest magnitude over every device
+# and both axes. Every finger has the same size, so each weighs the same.
 proc ft::Offsets {fingers} {
     set sums {}
     set total_x 0
@@ -729,330 +1692,6 @@ proc ft::Offsets {fingers} {
     return [dict create offsets $offsets worst $worst]
 }
 
-# The dummies at each end of each row of FINGERS: one {y left right} a row, from the top row
-# down. A row is the fingers whose gates have the same corner y; its end counts are the runs
-# of dummies from either end, in x.
-proc ft::RowEnds {fingers} {
-    set rows {}
-    foreach f $fingers {
-        lassign [dict get $f point] x y
-        dict lappend rows $y [list $x [dict get $f dummy]]
-    }
-    set ends {}
-    foreach y [lsort -integer -decreasing [dict keys $rows]] {
-        set flags [lmap item [lsort -integer -index 0 [dict get $rows $y]] {lindex $item 1}]
-        set left 0
-        foreach flag $flags {
-            if {!$flag} break
-            incr left
-        }
-        set right 0
-        foreach flag [lreverse $flags] {
-            if {!$flag} break
-            incr right
-        }
-        lappend ends [list $y $left $right]
-    }
-    return $ends
-}
-
-# ARRAYS
-
-# The properties KEYS of primitive CELL (its PROPERTIES), each a whole number of at least 0 or a
-# list of them: an error names the first that is missing or garbled.
-proc ft::WholeProperties {cell properties keys} {
-    foreach key $keys {
-        if {![dict exists $properties $key]} {
-            error "ft::check: primitive $cell has no property $key"
-        }
-        set value [dict get $properties $key]
-        set whole [expr {[string is list $value] && [llength $value]}]
-        if {$whole} {
-            foreach v $value {
-                if {![regexp {^(0|[1-9][0-9]*)$} $v]} { set whole 0 }
-            }
-        }
-        if {!$whole} {
-            error "ft::check: primitive $cell has a property $key of '$value', which is not whole numbers of at least 0"
-        }
-    }
-}
-
-# Flattens primitive CELL into a scratch copy, extracts it in DIR (the current folder) and reads
-# the .ext (ReadExt), adding file, its path. Every port of ft_ports must be a terminal of it.
-proc ft::ExtractPrimitive {kit cell properties dir} {
-    set flat ft_scratch_check_$cell
-    if {[cellname list exists $flat] ne "0"} {
-        cellname delete $flat -noprompt
-    }
-    load $cell
-    select clear
-    flatten -nolabels -dotoplabels $flat
-    try {
-        load $flat
-        extract all
-        set file [file join $dir $flat.ext]
-        set ext [ReadExt $kit $file]
-    } finally {
-        load $cell
-        cellname delete $flat -noprompt
-    }
-    foreach port [dict get $properties ft_ports] {
-        set name [lindex $port 0]
-        if {![dict exists $ext names $name]} {
-            error "ft::check: $file has no terminal $name of $cell"
-        }
-    }
-    dict set ext file $file
-    return $ext
-}
-
-# The devices of EXT (ExtractPrimitive) of CLASS and MODEL, each with dummy set by DUMMY, a
-# command prefix called with the device. Any other device, or none that is not a dummy, is an
-# error naming the file; WHAT names a device in the messages (unit, segment).
-proc ft::ArrayDevices {ext class model what dummy} {
-    set file [dict get $ext file]
-    set out {}
-    foreach device [dict get $ext devices] {
-        if {[dict get $device class] ne $class || [dict get $device model] ne $model} {
-            error "ft::check: $file holds a device of model [dict get $device model] (line\
-                   [dict get $device line]); the primitive is made of $model"
-        }
-        dict set device dummy [{*}$dummy $device]
-        dict set device point [list [expr {[dict get $device x] + 1}] [expr {[dict get $device y] + 1}]]
-        lappend out $device
-    }
-    if {![llength [lmap d $out {expr {[dict get $d dummy] ? [continue] : 1}}]]} {
-        error "ft::check: $file holds no $what of $model that is not a dummy"
-    }
-    return $out
-}
-
-# A unit whose top plate is on its bottom plate's net is a dummy.
-proc ft::PlatesShorted {device} {
-    expr {[dict get $device terminals] eq [list [dict get $device gate]]}
-}
-
-# A segment whose two terminals are on one net is a dummy.
-proc ft::EndsShorted {device} {
-    expr {[llength [lsort -unique [dict get $device terminals]]] == 1}
-}
-
-# Checks cap array CELL (its PROPERTIES) from a flattened copy in DIR: each capacitor's centroid
-# offset from the group's, the units of each capacitor and the dummy units. Returns a dict:
-# line, reasons, centroid, units (capacitor -> count), dummies.
-proc ft::CheckCapArray {kit cell properties dir tol} {
-    foreach key {ft_unit ft_ports FIXED_BBOX} {
-        if {![dict exists $properties $key]} {
-            error "ft::check: primitive $cell has no property $key"
-        }
-    }
-    WholeProperties $cell $properties {ft_n ft_counts ft_grid ft_dummies}
-    set unit [dict get $properties ft_unit]
-    if {![dict exists $kit units $unit]} {
-        error "ft::check: primitive $cell is made of unit '$unit', which kit [dict get $kit name] does not know"
-    }
-    set counts [dict get $properties ft_counts]
-    set sum [tcl::mathop::+ {*}$counts]
-    if {[llength $counts] > 2 || $sum != [dict get $properties ft_n]} {
-        error "ft::check: primitive $cell has ft_counts '$counts' and ft_n [dict get $properties ft_n]:\
-               one or two capacitors whose units add up to ft_n"
-    }
-    if {[llength [dict get $properties ft_grid]] != 2} {
-        error "ft::check: primitive $cell has ft_grid '[dict get $properties ft_grid]', not its columns and rows"
-    }
-    lassign [dict get $properties ft_grid] columns rows
-    set ring [expr {($columns + 2) * ($rows + 2) - $columns * $rows}]
-    set expected [dict get $properties ft_dummies]
-    if {$expected != 0 && $expected != $ring} {
-        error "ft::check: primitive $cell has ft_dummies $expected, which is neither 0 nor the\
-               ($columns + 2)($rows + 2) - $columns x $rows = $ring units of a ring around its grid"
-    }
-    set tops [expr {[llength $counts] == 1 ? {top} : {top1 top2}}]
-    foreach name [concat $tops bottom] {
-        if {$name ni [lmap port [dict get $properties ft_ports] {lindex $port 0}]} {
-            error "ft::check: primitive $cell has no port $name in ft_ports"
-        }
-    }
-
-    set ext [ExtractPrimitive $kit $cell $properties $dir]
-    set units [ArrayDevices $ext csubckt [dict get $kit units $unit model] unit ft::PlatesShorted]
-    set sizes [lsort -unique [lmap u $units {expr {[dict get $u dummy] ? [continue] : [list [dict get $u w] [dict get $u l]]}}]]
-    if {[llength $sizes] > 1} {
-        error "ft::check: [dict get $ext file] holds units of [llength $sizes] sizes that are not dummies\
-               (w l: [join $sizes {, }]); the centroids are read from one corner of each plate, which\
-               needs units of one size"
-    }
-
-    # capacitors, by their top plate's net
-    set bottom [dict get $ext names bottom]
-    set dummies 0
-    set found {}
-    set stray 0
-    set units [lmap u $units {
-        if {[dict get $u dummy]} {
-            incr dummies
-            dict set u device ""
-        } else {
-            dict set u device [dict get $u gate]
-            dict incr found [dict get $u gate]
-            if {[dict get $u terminals] ne [list $bottom]} { incr stray }
-        }
-        set u
-    }]
-
-    # report
-    set centroid [Offsets $units]
-    lassign [CentroidReport $cell $centroid $tol] text reasons
-    set parts {}
-    foreach top $tops count $counts {
-        set n [expr {[dict exists $found $top] ? [dict get $found $top] : 0}]
-        lappend parts "$top $n of $count"
-        if {$n != $count} {
-            lappend reasons "units ($cell: $top has $n, ft_counts $count)"
-        }
-    }
-    dict for {net n} $found {
-        if {$net ni $tops} {
-            lappend parts "$net $n"
-            lappend reasons "units ($cell: $n on net $net, which is no top plate port)"
-        }
-    }
-    if {$stray} {
-        lappend reasons "units ($cell: $stray with the bottom plate off the net bottom)"
-    }
-    append text "; units [join $parts {, }]; dummy units $dummies of $expected"
-    if {$dummies != $expected} {
-        lappend reasons "dummies ($cell: $dummies dummy units, ft_dummies $expected)"
-    }
-    return [dict create line "$cell (caparray): $text" reasons $reasons centroid $centroid \
-                units $found dummies $dummies]
-}
-
-# Checks resistor array CELL (its PROPERTIES) from a flattened copy in DIR: the segments, not
-# counting dummies, and the dummies at each end of the row. Returns a dict: line, reasons,
-# segments, ends {left right}.
-proc ft::CheckResArray {kit cell properties dir} {
-    foreach key {ft_dev ft_join ft_ports FIXED_BBOX} {
-        if {![dict exists $properties $key]} {
-            error "ft::check: primitive $cell has no property $key"
-        }
-    }
-    WholeProperties $cell $properties {ft_segments ft_dummies}
-    set dev [dict get $properties ft_dev]
-    if {![dict exists $kit resistors $dev]} {
-        error "ft::check: primitive $cell is made of '$dev', which kit [dict get $kit name] does not know"
-    }
-    foreach name {p m} {
-        if {$name ni [lmap port [dict get $properties ft_ports] {lindex $port 0}]} {
-            error "ft::check: primitive $cell has no port $name in ft_ports"
-        }
-    }
-
-    set ext [ExtractPrimitive $kit $cell $properties $dir]
-    set segments [ArrayDevices $ext rsubckt [dict get $kit resistors $dev model] segment ft::EndsShorted]
-
-    # ends, along the row from the left
-    set flags [lmap s [lsort -integer -index 0 [lmap s $segments {list [dict get $s x] [dict get $s dummy]}]] {lindex $s 1}]
-    set ends {}
-    foreach order [list $flags [lreverse $flags]] {
-        set run 0
-        foreach flag $order {
-            if {!$flag} break
-            incr run
-        }
-        lappend ends $run
-    }
-    set active [llength [lsearch -all -exact $flags 0]]
-
-    # report
-    set reasons {}
-    set expected [dict get $properties ft_segments]
-    set dummies [dict get $properties ft_dummies]
-    if {$active != $expected} {
-        lappend reasons "segments ($cell: $active segments, ft_segments $expected)"
-    }
-    foreach side {left right} count $ends {
-        if {$count != $dummies} {
-            lappend reasons "dummies ($cell: $side end has $count, ft_dummies $dummies)"
-        }
-    }
-    set text "segments $active of $expected ([dict get $properties ft_join]); dummies at the ends\
-              (left right) [join $ends { }] of $dummies"
-    return [dict create line "$cell (resarray): $text" reasons $reasons segments $active ends $ends]
-}
-
-# REPORT
-
-# The group's line and its reasons to fail, from the figures of CheckGroup.
-proc ft::GroupReport {cell kind properties centroid ends ring ring_tap strips tol} {
-    # centroid
-    lassign [CentroidReport $cell $centroid $tol] text reasons
-
-    # dummies
-    set expected [dict get $properties ft_dummies]
-    set parts {}
-    set row 0
-    foreach end $ends {
-        lassign $end y left right
-        incr row
-        lappend parts "row $row $left $right"
-        foreach side {left right} count [list $left $right] {
-            if {$count != $expected} {
-                lappend reasons "dummies ($cell: row $row $side end has $count, ft_dummies $expected)"
-            }
-        }
-    }
-    append text "; dummies at the row ends (left right, top row first) [join $parts {, }] of $expected"
-
-    # ring
-    if {$ring_tap eq ""} {
-        append text "; no ring (no ft_ring)"
-    } else {
-        set tap [dict get $properties ft_ring]
-        set closed [expr {[dict get $ring pieces] == 1 && [dict get $ring outside] == 0}]
-        append text "; ring $tap [expr {$closed ? "closed" : "open"}] ([dict get $ring pieces] piece[expr {[dict get $ring pieces] == 1 ? "" : "s"}],\
-                     [dict get $ring outside] of [dict get $ring fingers] fingers outside),\
-                     [expr {[dict get $ring tied] ? "tied" : "untied"}]"
-        if {!$closed} {
-            lappend reasons "ring open ($cell: the $tap ring's tap diffusion is in [dict get $ring pieces] piece[expr {[dict get $ring pieces] == 1 ? "" : "s"}]\
-                             and leaves [dict get $ring outside] of [dict get $ring fingers] fingers outside)"
-        }
-        if {![dict get $ring tied]} {
-            lappend reasons "ring untied ($cell: no path from b to the ring through metal, contacts and local interconnect)"
-        }
-    }
-
-    # strips
-    set parts {}
-    set i 0
-    foreach strip $strips {
-        incr i
-        set faults {}
-        if {[dict get $strip pieces] != 1} {
-            lappend faults "in [dict get $strip pieces] pieces"
-        }
-        if {![dict get $strip tied]} {
-            lappend faults "not on b"
-        }
-        foreach side {left right} {
-            if {[dict get $strip pieces] && ![dict get $strip $side]} {
-                lappend faults "not tied at its $side end"
-            }
-        }
-        if {[llength $faults]} {
-            lappend parts "strip $i [join $faults {, }]"
-            lappend reasons "strip open ($cell: strip $i [join $faults {, }])"
-        } else {
-            lappend parts "strip $i whole and tied"
-        }
-    }
-    append text "; [join $parts {, }]"
-
-    return [dict create line "$cell ($kind): $text" reasons $reasons centroid $centroid ends $ends \
-                ring $ring strips $strips]
-}
-
 # The centroid part of a group's line and its reasons to fail: {text reasons}, from CENTROID
 # (Offsets) against TOL (um).
 proc ft::CentroidReport {cell centroid tol} {
@@ -1084,9 +1723,10 @@ proc ft::CheckUm {units} {
 
 # Reads the .mag FILE and checks every line against Magic's format. Returns a dict: rects
 # (layer -> {x0 y0 x1 y1} ..., internal units) for the layers of LAYERS ("*" for every layer),
-# and bbox, the box of those rects ("" for none). A file that cannot be read, a line of another
-# form, a layer that the tech does not know or a file without its end is an error naming FILE.
-proc ft::ReadMag {kit file {layers {}}} {
+# bbox, the box of those rects ("" for none), and uses ({cell id transform} ..., the transform
+# in internal units). A file that cannot be read, a line of another form, a layer that the tech
+# does not know, an arrayed use or a file without its end is an error naming FILE.
+proc ft::ReadMag {kit file {layers *}} {
     variable mag_sections
     if {[catch {open $file r} channel]} {
         error "ft::check: cannot read $file"
@@ -1097,26 +1737,116 @@ proc ft::ReadMag {kit file {layers {}}} {
     if {[lindex $lines 0] ne "magic"} {
         error "ft::check: $file does not read as a Magic layout (its first line is not 'magic')"
     }
-    set scale 1.0
-    set section ""
-    set keep 0
-    set ended 0
-    set raw {}
-    set n 0
+    set state [dict create file $file layers $layers tech [dict get $kit tech] scale 1.0 section "" \
+                   keep 0 paint 0 ended 0 use ""]
+    array set raw {}
+    set uses {}
+
+    # The uses of a parent cell, four lines each, are most of its lines: read at once where
+    # every line of them has the form that Magic writes, else line by line.
+    set first ""
+    set last ""
+    if {[regexp -indices -line {^use } $text start]} {
+        set s [lindex $start 0]
+        set e [string length $text]
+        if {[regexp -indices -line -start $s {^<< } $text next]} { set e [lindex $next 0] }
+        set region [split [string range $text $s [expr {$e - 1}]] \n]
+        set count [llength $region]
+        if {[lindex $region end] eq ""} { incr count -1 }
+        set i 0
+        while {$i < $count} {
+            set line [lindex $region $i]
+            if {[string range $line 0 3] ne "use " || [scan $line "use %s %s %s%c" cell id path extra] ni {2 3}} break
+            incr i
+            if {[scan [lindex $region $i] "timestamp %d%c" stamp extra] == 1} { incr i }
+            if {[scan [lindex $region $i] "transform %d %d %d %d %d %d%c" a b c d f g extra] != 6} break
+            incr i
+            if {[scan [lindex $region $i] "box %d %d %d %d%c" x0 y0 x1 y1 extra] != 4} break
+            incr i
+            lappend uses [list $cell $id [list $a $b $c $d $f $g]]
+        }
+        if {$i == $count} {
+            set first [regexp -all \n [string range $text 0 [expr {$s - 1}]]]
+            set last [expr {$first + $count}]
+        } else {
+            set uses {}
+        }
+    }
+    if {$first eq ""} {
+        MagLines state raw uses [lrange $lines 1 end] 2
+    } else {
+        MagLines state raw uses [lrange $lines 1 [expr {$first - 1}]] 2
+        MagLines state raw uses [lrange $lines $last end] [expr {$last + 1}]
+    }
+    if {![dict get $state ended]} {
+        error "ft::check: $file ends before its '<< end >>' line"
+    }
+    if {[dict get $state use] ne ""} {
+        error "ft::check: $file: the use [lindex [dict get $state use] 1] has no transform line"
+    }
+
+    # file units -> internal units, as for a leaf (a lambda is 0.01 um)
+    set factor [expr {0.01 * [dict get $state scale] / [dict get $kit grid]}]
+    set whole [expr {int(round($factor))}]
+    set rects {}
+    set xs {}
+    set ys {}
+    foreach layer [lsort [array names raw]] {
+        set list $raw($layer)
+        if {$factor != 1.0} {
+            if {$factor == $whole} {
+                set list [lmap r $list {lmap v $r {expr {$v * $whole}}}]
+            } else {
+                set list [lmap r $list {lmap v $r {expr {int(round($v * $factor))}}}]
+            }
+        }
+        dict set rects $layer $list
+        lappend xs [lindex [lsort -integer -index 0 $list] 0 0] [lindex [lsort -integer -index 2 $list] end 2]
+        lappend ys [lindex [lsort -integer -index 1 $list] 0 1] [lindex [lsort -integer -index 3 $list] end 3]
+    }
+    set bbox ""
+    if {[llength $xs]} {
+        set bbox [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+                       [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+    }
+    set uses [lmap u $uses {
+        lassign $u cell id t
+        lassign $t a b c d e f
+        list $cell $id [list $a $b [expr {int(round($c * $factor))}] $d $e [expr {int(round($f * $factor))}]]
+    }]
+    return [dict create rects $rects bbox $bbox uses $uses]
+}
+
+# Reads LINES of a .mag file, the first of them line number N, for ReadMag: STATE (a dict of
+# file, layers, tech, scale, section, keep, paint, ended and use) and the arrays RAW (layer ->
+# rects) and USES go on from line to line. A line of another form is an error.
+proc ft::MagLines {state_var raw_var uses_var lines n} {
+    variable mag_sections
+    upvar 1 $state_var state $raw_var raw $uses_var uses
+    dict with state {}
     foreach line $lines {
-        incr n
-        if {$line eq "" || $n == 1} continue
+        if {$line eq ""} {
+            incr n
+            continue
+        }
         if {$ended} {
             error "ft::check: $file line $n: text after '<< end >>'"
         }
-        switch -glob -- $line {
-            "rect *" - "tri *" {
-                set ok [expr {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]
-                              || [regexp {^tri (-?\d+) (-?\d+) (-?\d+) (-?\d+) [nsew]+$} $line -> x0 y0 x1 y1]}]
-                if {$section eq "" || $section in {labels properties}} { set ok 0 }
-                if {$ok && $keep} { dict lappend raw $section [list $x0 $y0 $x1 $y1] }
+        if {[string match "rect *" $line]} {
+            if {[scan $line "rect %d %d %d %d%c" x0 y0 x1 y1 extra] != 4 || !$paint} {
+                error "ft::check: $file line $n does not read as a line of a Magic layout: '$line'"
             }
-            "<< *" {
+            if {$keep} { lappend raw($section) [list $x0 $y0 $x1 $y1] }
+            incr n
+            continue
+        }
+        set word [string range $line 0 [expr {[string first " " $line] - 1}]]
+        switch -- $word {
+            tri {
+                set ok [expr {[regexp {^tri (-?\d+) (-?\d+) (-?\d+) (-?\d+) [nsew]+$} $line -> x0 y0 x1 y1] && $paint}]
+                if {$ok && $keep} { lappend raw($section) [list $x0 $y0 $x1 $y1] }
+            }
+            << {
                 set ok [regexp {^<< (\S+) >>$} $line -> name]
                 if {$ok} {
                     set section $name
@@ -1125,26 +1855,54 @@ proc ft::ReadMag {kit file {layers {}}} {
                     } elseif {$section ni $mag_sections && ![string match error_* $section] && [tech layers $section] eq ""} {
                         error "ft::check: $file line $n: layer '$section' is not a layer of tech [tech name]"
                     }
-                    set keep [expr {$section ni $mag_sections && ($layers eq "*" || $section in $layers)}]
+                    set keep [expr {$section ni $mag_sections && ![string match error_* $section]
+                                    && ($layers eq "*" || $section in $layers)}]
+                    set paint [expr {$section ni {labels properties}}]
                 }
             }
-            "tech *" {
-                set ok [regexp {^tech (\S+)$} $line -> tech]
-                if {$ok && $tech ne [dict get $kit tech]} {
-                    error "ft::check: $file is a layout of tech $tech, not of [dict get $kit tech]"
+            use {
+                set ok [regexp {^use (\S+) +(\S+)( \S+)?$} $line -> cell id]
+                if {$ok} {
+                    if {$use ne ""} {
+                        error "ft::check: $file line $n: the use [lindex $use 1] before it has no transform line"
+                    }
+                    set use [list $cell $id]
                 }
             }
-            "magscale *" {
+            transform {
+                set ok [expr {[scan $line "transform %d %d %d %d %d %d%c" a b c d e f extra] == 6}]
+                if {$ok} {
+                    if {$use eq ""} {
+                        error "ft::check: $file line $n: a transform line that follows no use"
+                    }
+                    lappend uses [list {*}$use [list $a $b $c $d $e $f]]
+                    set use ""
+                }
+            }
+            array {
+                if {[regexp {^array( -?\d+){6}$} $line]} {
+                    error "ft::check: $file line $n: an arrayed use, which ft::check does not read"
+                }
+                set ok 0
+            }
+            timestamp {
+                set ok [expr {[scan $line "timestamp %d%c" a extra] == 1}]
+            }
+            box {
+                set ok [expr {[scan $line "box %d %d %d %d%c" a b c d extra] == 4}]
+            }
+            tech {
+                set ok [regexp {^tech (\S+)$} $line -> name]
+                if {$ok && $name ne $tech} {
+                    error "ft::check: $file is a layout of tech $name, not of $tech"
+                }
+            }
+            magscale {
                 set ok [expr {[regexp {^magscale ([1-9]\d*) ([1-9]\d*)$} $line -> numerator denominator]}]
                 if {$ok} { set scale [expr {double($numerator) / $denominator}] }
             }
             default {
-                set ok [expr {[regexp {^timestamp -?\d+$} $line]
-                              || [regexp {^use \S+ +\S+( \S+)?$} $line]
-                              || [regexp {^transform( -?\d+){6}$} $line]
-                              || [regexp {^box( -?\d+){4}$} $line]
-                              || [regexp {^array( -?\d+){6}$} $line]
-                              || [regexp {^rlabel \S+( s)?( -?\d+){4} \d+ \S} $line]
+                set ok [expr {[regexp {^rlabel \S+( s)?( -?\d+){4} \d+ \S} $line]
                               || [regexp {^flabel \S+( s)?( -?\d+){4} \d+ \S} $line]
                               || [regexp {^port \d+ [nsewc]+( \S+)*$} $line]
                               || [regexp {^string \S+} $line]}]
@@ -1153,55 +1911,49 @@ proc ft::ReadMag {kit file {layers {}}} {
         if {!$ok} {
             error "ft::check: $file line $n does not read as a line of a Magic layout: '$line'"
         }
+        incr n
     }
-    if {!$ended} {
-        error "ft::check: $file ends before its '<< end >>' line"
+    foreach key {scale section keep paint ended use} {
+        dict set state $key [set $key]
     }
-
-    # file units -> internal units, as for a leaf (a lambda is 0.01 um)
-    set factor [expr {0.01 * $scale / [dict get $kit grid]}]
-    set rects {}
-    set xs {}
-    set ys {}
-    dict for {layer list} $raw {
-        if {$factor != 1.0} {
-            set list [lmap r $list {lmap v $r {expr {int(round($v * $factor))}}}]
-        }
-        dict set rects $layer $list
-        foreach r $list {
-            lassign $r x0 y0 x1 y1
-            lappend xs $x0 $x1
-            lappend ys $y0 $y1
-        }
-    }
-    set bbox [expr {[llength $xs] ? [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
-                                          [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]] : ""}]
-    return [dict create rects $rects bbox $bbox]
 }
 
-# Reads the extraction FILE: a dict of names (every node name -> the name that its node goes by,
-# a port name where the node has one) and devices (one dict a device record: line, model, x, y,
-# w, l, gate and terminals, the diffusion terminals, all by node name). A line of another form,
-# a device without a gate or a diffusion terminal, or lengths in other units than the kit's grid
-# is an error naming FILE.
+# Reads the extraction FILE of one cell: a dict of file, nodes (name -> {x y type}, the corner
+# of the node's first tile and its type), ports (names), joins (equiv and merge records, a flat
+# list of name pairs), uses (instance -> cell) and devices (ReadDevice). A line of another form,
+# a device without a gate or a diffusion terminal, an arrayed use or lengths in other units than
+# the kit's grid is an error naming FILE.
 proc ft::ReadExt {kit file} {
     if {[catch {open $file r} channel]} {
         error "ft::check: cannot read $file"
     }
     set text [read $channel]
     close $channel
-    set parent {}
+    set nodes {}
     set ports {}
-    set records {}
+    set joins {}
+    set uses {}
+    set devices {}
     set unit ""
     set n 0
     foreach line [split $text \n] {
         incr n
+        # A merge record, the most common line of a parent's .ext: merge "a" "b" and numbers.
+        if {[string match {merge "*} $line]} {
+            set parts [split $line \"]
+            if {[llength $parts] != 5 || [lindex $parts 2] ne " " || [lindex $parts 1] eq "" || [lindex $parts 3] eq ""
+                || [string trim [lindex $parts 4] " -0123456789"] ne ""
+                || ([lindex $parts 4] ne "" && [string index [lindex $parts 4] 0] ne " ")} {
+                error "ft::check: $file line $n does not read as an extraction record: '$line'"
+            }
+            lappend joins [lindex $parts 1] [lindex $parts 3]
+            continue
+        }
         if {$line eq ""} continue
-        set word [lindex [split $line] 0]
+        set word [string range $line 0 [expr {[string first " " $line] - 1}]]
         switch -- $word {
-            timestamp - version - tech - style - resistclasses - parameters - cap - merge -
-            killnode - attr - use - subcap - distance - resist - abstract {
+            timestamp - version - tech - style - resistclasses - parameters - cap -
+            killnode - attr - subcap - distance - resist - abstract {
                 continue
             }
             scale {
@@ -1209,24 +1961,35 @@ proc ft::ReadExt {kit file} {
                     error "ft::check: $file line $n does not read as an extraction record: '$line'"
                 }
             }
-            node - substrate - port {
-                if {![regexp "^$word \"(\[^\"\]+)\" " $line -> name]} {
+            node - substrate {
+                if {![regexp "^$word \"(\[^\"\]+)\" \\S+ \\S+ (-?\\d+) (-?\\d+) (\\S+)" $line -> name x y type]} {
                     error "ft::check: $file line $n does not read as an extraction record: '$line'"
                 }
-                if {![dict exists $parent $name]} { dict set parent $name $name }
-                if {$word eq "port"} { dict set ports $name 1 }
+                dict set nodes $name [list $x $y $type]
             }
-            equiv {
-                if {![regexp {^equiv "([^"]+)" "([^"]+)"$} $line -> a b]} {
+            port {
+                if {![regexp {^port "([^"]+)" \d+( -?\d+){4} \S+$} $line -> name]} {
                     error "ft::check: $file line $n does not read as an extraction record: '$line'"
                 }
-                foreach name [list $a $b] {
-                    if {![dict exists $parent $name]} { dict set parent $name $name }
+                lappend ports $name
+            }
+            equiv - merge {
+                if {![regexp "^$word \"(\[^\"\]+)\" \"(\[^\"\]+)\"( \\S+)*\$" $line -> a b]} {
+                    error "ft::check: $file line $n does not read as an extraction record: '$line'"
                 }
-                dict set parent [NodeRoot $parent $a] [NodeRoot $parent $b]
+                lappend joins $a $b
+            }
+            use {
+                if {[scan $line "use %s %s %d %d %d %d %d %d%c" cell id a b c d e f extra] != 8} {
+                    error "ft::check: $file line $n does not read as an extraction record: '$line'"
+                }
+                if {[string match {*\[*} $id]} {
+                    error "ft::check: $file line $n: an arrayed use, which ft::check does not read: '$line'"
+                }
+                dict set uses $id $cell
             }
             device {
-                lappend records [ReadDevice $file $n $line]
+                lappend devices [ReadDevice $file $n $line]
             }
             default {
                 error "ft::check: $file line $n does not read as an extraction record: '$line'"
@@ -1240,34 +2003,7 @@ proc ft::ReadExt {kit file} {
     if {abs($unit * 1e-8 - [dict get $kit grid]) > 1e-12} {
         error "ft::check: $file gives lengths in units of [expr {$unit * 1e-8}] um, not the kit's grid of [dict get $kit grid] um"
     }
-
-    # A node goes by a port name where it has one.
-    set names {}
-    set label {}
-    dict for {name -} $parent {
-        set root [NodeRoot $parent $name]
-        if {[dict exists $ports $name] || ![dict exists $label $root]} { dict set label $root $name }
-    }
-    dict for {name -} $parent {
-        dict set names $name [dict get $label [NodeRoot $parent $name]]
-    }
-    set devices {}
-    foreach record $records {
-        set gate [dict get $record gate]
-        dict set record gate [expr {[dict exists $names $gate] ? [dict get $names $gate] : $gate}]
-        dict set record terminals [lmap t [dict get $record terminals] {
-            expr {[dict exists $names $t] ? [dict get $names $t] : $t}
-        }]
-        lappend devices $record
-    }
-    return [dict create names $names devices $devices]
-}
-
-proc ft::NodeRoot {parent name} {
-    while {[dict get $parent $name] ne $name} {
-        set name [dict get $parent $name]
-    }
-    return $name
+    return [dict create file $file nodes $nodes ports $ports joins $joins uses $uses devices $devices]
 }
 
 # One device record of line N of FILE:

@@ -204,3 +204,17 @@ proc ft::DrawMirror {kit family tap order dummies devices} {
     property ft_ports $ports
     property ft_ties [list [Um $strip_y] [Um [expr {$strip_y + $strip_height}]]]
 }
+
+# CHECK
+# The reader of ft::check for a mirror. The group of fingers is read as for a pair (CheckGroup
+# in pair.tcl).
+
+# Checks mirror CELL (its PROPERTIES) in the extracted TREE: a group whose drain ports are d1 to
+# dk, one for each device of ft_ratio, tiled of fingers of the width ft_finger_w.
+proc ft::CheckMirror {kit tree cell properties tol} {
+    NeedProperties $cell $properties {ft_ratio}
+    set count [llength [split [dict get $properties ft_ratio] :]]
+    set drains {}
+    for {set i 1} {$i <= $count} {incr i} { lappend drains d$i }
+    CheckGroup $kit $tree $cell $properties $tol ft_finger_w $drains
+}

@@ -260,3 +260,264 @@ proc ft::DrawPair {kit family tap rows dummies} {
 proc ft::PaintAt {layer xc yc width height} {
     Paint $layer [expr {$xc - $width / 2}] [expr {$yc - $height / 2}] [expr {$xc + $width / 2}] [expr {$yc + $height / 2}]
 }
+
+# CHECK
+# The reader of ft::check for a pair, and the reader of a group of fingers that a pair and a
+# mirror share (CheckGroup, Fingers, RowEnds, GroupReport).
+
+# Checks pair CELL (its PROPERTIES) in the extracted TREE: a group whose drain ports are da and
+# db, tiled of fingers of the width ft_w.
+proc ft::CheckPair {kit tree cell properties tol} {
+    CheckGroup $kit $tree $cell $properties $tol ft_w {da db}
+}
+
+# Checks the group of fingers CELL (its PROPERTIES) in TREE: the centroids, the dummies at each
+# row end, the ports, its ring and its strips. WIDTH names the property that gives the width of
+# one finger (um), DRAINS the drain ports. Returns a dict: line, reasons, centroid, ends, ring,
+# strips, breaches and fingers (Fingers).
+proc ft::CheckGroup {kit tree cell properties tol width drains} {
+    NeedProperties $cell $properties [list ft_kind ft_dev ft_dummies ft_ports ft_ties FIXED_BBOX ft_l $width]
+    set kind [dict get $properties ft_kind]
+    set dev [dict get $properties ft_dev]
+    if {![dict exists $kit devices $dev]} {
+        error "ft::check: primitive $cell is made of '$dev', which kit [dict get $kit name] does not know"
+    }
+    set strip_tap [dict get $kit taps [dict get $kit devices $dev tap]]
+    set ports [CheckPortRecords $cell $properties [list s b {*}$drains]]
+    set ring_tap ""
+    if {[dict exists $properties ft_ring]} {
+        set tap [dict get $properties ft_ring]
+        if {![dict exists $kit taps $tap]} {
+            error "ft::check: primitive $cell has a ring of tap '$tap', which kit [dict get $kit name] does not know"
+        }
+        set ring_tap [dict get $kit taps $tap]
+    }
+    set outer [dict get $properties FIXED_BBOX]
+    set interior $outer
+    if {$ring_tap ne ""} {
+        set ring_width [U [dict get $ring_tap width]]
+        lassign $outer x0 y0 x1 y1
+        set interior [list [expr {$x0 + $ring_width}] [expr {$y0 + $ring_width}] [expr {$x1 - $ring_width}] [expr {$y1 - $ring_width}]]
+    }
+    set stem [dict get $kit devices $dev stem]
+    if {[catch {string cat ${stem}_w[SizeName [dict get $properties $width]]_l[SizeName [dict get $properties ft_l]]} name]
+        || ![dict exists $kit mos $name]} {
+        error "ft::check: primitive $cell has $width '[dict get $properties $width]' and ft_l\
+               '[dict get $properties ft_l]', which name no leaf family of $stem in kit [dict get $kit name]"
+    }
+
+    # nets and fingers
+    set instances [Instances $tree $cell]
+    set nets [CheckNets $tree $cell $instances [dict keys $ports]]
+    CheckTerminals $tree $cell [dict keys $ports]
+    set fingers [MosFingers $kit $tree $cell $instances $nets $dev [dict get $kit mos $name]]
+    set fingers [Fingers $cell $fingers [NetName $nets s]]
+
+    # ports
+    set devices {}
+    foreach f $fingers {
+        if {![dict get $f dummy]} { dict set devices [dict get $f device] [list [dict get $f drains] [dict get $f gate]] }
+    }
+    set breaches [PortBreaches $nets [dict keys $ports] $drains $devices s b]
+    if {![dict size $devices]} {
+        if {![llength $breaches]} {
+            error "ft::check: primitive $cell holds no finger of [dict get $kit devices $dev model] that is not a dummy"
+        }
+        return [dict create line "$cell ($kind): no finger that is not a dummy; ports [join $breaches {, }]" \
+                    reasons [list "ports ($cell: [join $breaches {, }])"] centroid "" ends {} ring {} strips {} \
+                    breaches $breaches fingers $fingers]
+    }
+
+    # ring and strips
+    set own [dict get $tree $cell mag bbox]
+    if {$own eq ""} {
+        error "ft::check: [CellFile $cell] holds no paint of its own"
+    }
+    TraceWorld $kit $tree $cell $own
+    set strip_key [TechType [dict get $strip_tap tap_layer]]
+    set strips [StripPieces [TraceRects $strip_key] [list $strip_key] $interior [dict get $properties ft_ties]]
+    set ring ""
+    set ring_key ""
+    if {$ring_tap ne ""} {
+        set ring_key [TechType [dict get $ring_tap tap_layer]]
+        set ring [RingPieces [TraceRects $ring_key] [list $ring_key] $interior $fingers]
+    }
+    lassign [TraceTies [dict get $ports b] $ring $ring_key $strips $strip_key $own] ring strips
+    if {$ring_tap eq ""} {
+        set ring {}
+    }
+
+    # centroids and dummies
+    set centroid [Offsets $fingers]
+    set ends [RowEnds $fingers]
+    set group [GroupReport $cell $kind $properties $centroid $ends $ring $ring_tap $strips $tol $breaches]
+    dict set group fingers $fingers
+    return $group
+}
+
+# FINGERS (MosFingers) of primitive CELL, SOURCE the net of the common source, each with dummy
+# (its gate and every diffusion terminal on one net), drains (the diffusion nets that are not
+# SOURCE, or SOURCE alone when it has no other), point (a corner of its gate) and device, the
+# name of its drain nets, with the gate where two devices share a drain. Fingers of unequal
+# size among those that are not dummies are an error naming each finger of a size that fewer
+# fingers have.
+proc ft::Fingers {cell fingers source} {
+    set out {}
+    foreach f $fingers {
+        set gate [dict get $f gate]
+        set terminals [dict get $f terminals]
+        set dummy [expr {[llength $terminals] > 0}]
+        foreach t $terminals {
+            if {$t ne $gate} { set dummy 0 }
+        }
+        set drains [lsort -unique [lmap t $terminals {expr {$t eq $source ? [continue] : $t}}]]
+        if {![llength $drains]} { set drains [list $source] }
+        dict set f dummy $dummy
+        dict set f drains $drains
+        dict set f drain [join $drains +]
+        dict set f point [list [expr {[dict get $f x] + 1}] [expr {[dict get $f y] + 1}]]
+        lappend out $f
+    }
+    set active [lmap f $out {expr {[dict get $f dummy] ? [continue] : $f}}]
+    if {![llength $active]} { return $out }
+
+    # sizes
+    set sizes {}
+    foreach f $active {
+        dict lappend sizes [list [dict get $f w] [dict get $f l]] $f
+    }
+    if {[dict size $sizes] > 1} {
+        set common [lindex [lsort -integer -decreasing -index 1 [lmap {size list} $sizes {list $size [llength $list]}]] 0 0]
+        set odd {}
+        dict for {size list} $sizes {
+            if {$size eq $common} continue
+            lassign $size w l
+            foreach f $list {
+                lappend odd "[FingerName $f] has W [Length $w] um and L [Length $l] um"
+            }
+        }
+        set shown [lrange $odd 0 3]
+        if {[llength $odd] > 4} { lappend shown "and [expr {[llength $odd] - 4}] more" }
+        lassign $common w l
+        error "ft::check: the fingers of $cell that are not dummies are of [dict size $sizes] sizes:\
+               [join $shown {; }]; the other [llength [dict get $sizes $common]] have W [Length $w] um\
+               and L [Length $l] um"
+    }
+
+    # device names: the drain, and the gate as well where two devices share a drain
+    set keys [lsort -unique [lmap f $active {list [dict get $f drain] [dict get $f gate]}]]
+    set drains [lmap k $keys {lindex $k 0}]
+    return [lmap f $out {
+        if {[dict get $f dummy]} {
+            dict set f device ""
+        } elseif {[llength [lsearch -all -exact $drains [dict get $f drain]]] > 1} {
+            dict set f device "[dict get $f drain]/[dict get $f gate]"
+        } else {
+            dict set f device [dict get $f drain]
+        }
+        set f
+    }]
+}
+
+# The dummies at each end of each row of FINGERS: one {y left right} a row, from the top row
+# down. A row is the fingers whose gates have the same corner y; its end counts are the runs
+# of dummies from either end, in x.
+proc ft::RowEnds {fingers} {
+    set rows {}
+    foreach f $fingers {
+        lassign [dict get $f point] x y
+        dict lappend rows $y [list $x [dict get $f dummy]]
+    }
+    set ends {}
+    foreach y [lsort -integer -decreasing [dict keys $rows]] {
+        set flags [lmap item [lsort -integer -index 0 [dict get $rows $y]] {lindex $item 1}]
+        set left 0
+        foreach flag $flags {
+            if {!$flag} break
+            incr left
+        }
+        set right 0
+        foreach flag [lreverse $flags] {
+            if {!$flag} break
+            incr right
+        }
+        lappend ends [list $y $left $right]
+    }
+    return $ends
+}
+
+# The group's line and its reasons to fail, from the figures of CheckGroup. BREACHES of the
+# ports rule are named in the line only when there are any.
+proc ft::GroupReport {cell kind properties centroid ends ring ring_tap strips tol breaches} {
+    # centroid
+    lassign [CentroidReport $cell $centroid $tol] text reasons
+
+    # dummies
+    set expected [dict get $properties ft_dummies]
+    set parts {}
+    set row 0
+    foreach end $ends {
+        lassign $end y left right
+        incr row
+        lappend parts "row $row $left $right"
+        foreach side {left right} count [list $left $right] {
+            if {$count != $expected} {
+                lappend reasons "dummies ($cell: row $row $side end has $count, ft_dummies $expected)"
+            }
+        }
+    }
+    append text "; dummies at the row ends (left right, top row first) [join $parts {, }] of $expected"
+
+    # ring
+    if {$ring_tap eq ""} {
+        append text "; no ring (no ft_ring)"
+    } else {
+        set tap [dict get $properties ft_ring]
+        set closed [expr {[dict get $ring pieces] == 1 && [dict get $ring outside] == 0}]
+        append text "; ring $tap [expr {$closed ? "closed" : "open"}] ([dict get $ring pieces] piece[expr {[dict get $ring pieces] == 1 ? "" : "s"}],\
+                     [dict get $ring outside] of [dict get $ring fingers] fingers outside),\
+                     [expr {[dict get $ring tied] ? "tied" : "untied"}]"
+        if {!$closed} {
+            lappend reasons "ring open ($cell: the $tap ring's tap diffusion is in [dict get $ring pieces] piece[expr {[dict get $ring pieces] == 1 ? "" : "s"}]\
+                             and leaves [dict get $ring outside] of [dict get $ring fingers] fingers outside)"
+        }
+        if {![dict get $ring tied]} {
+            lappend reasons "ring untied ($cell: no path from b to the ring through metal, contacts and local interconnect)"
+        }
+    }
+
+    # strips
+    set parts {}
+    set i 0
+    foreach strip $strips {
+        incr i
+        set faults {}
+        if {[dict get $strip pieces] != 1} {
+            lappend faults "in [dict get $strip pieces] pieces"
+        }
+        if {![dict get $strip tied]} {
+            lappend faults "not on b"
+        }
+        foreach side {left right} {
+            if {[dict get $strip pieces] && ![dict get $strip $side]} {
+                lappend faults "not tied at its $side end"
+            }
+        }
+        if {[llength $faults]} {
+            lappend parts "strip $i [join $faults {, }]"
+            lappend reasons "strip open ($cell: strip $i [join $faults {, }])"
+        } else {
+            lappend parts "strip $i whole and tied"
+        }
+    }
+    append text "; [join $parts {, }]"
+
+    # ports
+    if {[llength $breaches]} {
+        append text "; ports [join $breaches {, }]"
+        lappend reasons "ports ($cell: [join $breaches {, }])"
+    }
+
+    return [dict create line "$cell ($kind): $text" reasons $reasons centroid $centroid ends $ends \
+                ring $ring strips $strips breaches $breaches]
+}

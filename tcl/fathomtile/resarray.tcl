@@ -149,3 +149,81 @@ proc ft::Sequence {from to} {
     for {set i $from} {$i < $to} {incr i} { lappend out $i }
     return $out
 }
+
+# CHECK
+# The reader of ft::check for a resistor array.
+
+# Checks resistor array CELL (its PROPERTIES) in the extracted TREE: its ports, the segments,
+# not counting dummies, and the dummies at each end of the row. Returns a dict: line, reasons,
+# segments, ends {left right}, breaches.
+proc ft::CheckResArray {kit tree cell properties tol} {
+    NeedProperties $cell $properties {ft_dev ft_w ft_join ft_ports FIXED_BBOX}
+    WholeProperties $cell $properties {ft_segments ft_dummies}
+    set dev [dict get $properties ft_dev]
+    if {![dict exists $kit resistors $dev]} {
+        error "ft::check: primitive $cell is made of '$dev', which kit [dict get $kit name] does not know"
+    }
+    set stem [dict get $kit resistors $dev stem]
+    if {[catch {string cat ${stem}_w[SizeName [dict get $properties ft_w]]} name]
+        || ![dict exists $kit segments $name]} {
+        error "ft::check: primitive $cell has ft_w '[dict get $properties ft_w]', which names no segment\
+               family of $stem in kit [dict get $kit name]"
+    }
+    set ports [dict keys [CheckPortRecords $cell $properties {p m}]]
+
+    # segments
+    set model [dict get $kit resistors $dev model]
+    set instances [Instances $tree $cell]
+    set nets [CheckNets $tree $cell $instances $ports]
+    CheckTerminals $tree $cell $ports
+    set segments [ArrayDevices $kit $tree $cell $instances $nets rsubckt $model \
+                      [dict get $kit segments $name body_layer]]
+    set segments [lmap s $segments { dict set s dummy [EndsShorted $s] }]
+    set breaches [PortBreaches $nets $ports {} {} "" ""]
+    if {![llength [lmap s $segments {expr {[dict get $s dummy] ? [continue] : 1}}]]} {
+        if {![llength $breaches]} {
+            error "ft::check: primitive $cell holds no segment of $model that is not a dummy"
+        }
+        return [dict create line "$cell (resarray): no segment that is not a dummy; ports [join $breaches {, }]" \
+                    reasons [list "ports ($cell: [join $breaches {, }])"] segments 0 ends {} breaches $breaches]
+    }
+
+    # ends, along the row from the left
+    set flags [lmap s [lsort -integer -index 0 [lmap s $segments {list [dict get $s x] [dict get $s dummy]}]] {lindex $s 1}]
+    set ends {}
+    foreach order [list $flags [lreverse $flags]] {
+        set run 0
+        foreach flag $order {
+            if {!$flag} break
+            incr run
+        }
+        lappend ends $run
+    }
+    set active [llength [lsearch -all -exact $flags 0]]
+
+    # report
+    set reasons {}
+    set expected [dict get $properties ft_segments]
+    set dummies [dict get $properties ft_dummies]
+    if {$active != $expected} {
+        lappend reasons "segments ($cell: $active segments, ft_segments $expected)"
+    }
+    foreach side {left right} count $ends {
+        if {$count != $dummies} {
+            lappend reasons "dummies ($cell: $side end has $count, ft_dummies $dummies)"
+        }
+    }
+    set text "segments $active of $expected ([dict get $properties ft_join]); dummies at the ends\
+              (left right) [join $ends { }] of $dummies"
+    if {[llength $breaches]} {
+        append text "; ports [join $breaches {, }]"
+        lappend reasons "ports ($cell: [join $breaches {, }])"
+    }
+    return [dict create line "$cell (resarray): $text" reasons $reasons segments $active ends $ends \
+                breaches $breaches]
+}
+
+# A segment whose two terminals are on one net is a dummy.
+proc ft::EndsShorted {device} {
+    expr {[llength [lsort -unique [dict get $device terminals]]] == 1}
+}
