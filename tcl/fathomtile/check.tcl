@@ -546,14 +546,22 @@ proc ft::MosFingers {kit tree cell instances nets dev family} {
         error "ft::check: the contact $contact of the fingers of $dev has no residue on the plane $plane of its gate $gate_layer"
     }
 
-    # the diffusion of every cell, in CELL's coordinates
+    # the diffusion of every cell, in CELL's coordinates, and the gates of its records
     set size [U $bucket_um]
     array set bucket {}
+    array set diffusion_of {}
+    array set gates_of {}
     set pieces {}
+    set fingers {}
     foreach instance $instances {
         lassign $instance path def transform
+        if {![info exists diffusion_of($def)]} {
+            set diffusion_of($def) [DefDiffusion $kit $tree $def $diffusion $contact]
+            set gates_of($def) [DefGates $tree $def $model $gate_layer]
+        }
+        if {![llength $diffusion_of($def)] && ![llength $gates_of($def)]} continue
         set prefix [expr {$path eq "" ? "" : "$path/"}]
-        foreach piece [DefDiffusion $kit $tree $def $diffusion $contact] {
+        foreach piece $diffusion_of($def) {
             lassign $piece rects node
             set net [NetName $nets $prefix$node]
             foreach r [TransformRects $transform $rects] {
@@ -562,102 +570,82 @@ proc ft::MosFingers {kit tree cell instances nets dev family} {
                 BucketAdd bucket $size "" $id $r
             }
         }
-    }
-
-    # gates
-    set fingers {}
-    foreach instance $instances {
-        lassign $instance path def transform
-        set ext [dict get $tree $def ext]
-        set file [dict get $ext file]
-        set prefix [expr {$path eq "" ? "" : "$path/"}]
-        foreach record [dict get $ext devices] {
-            if {[dict get $record class] ne "msubckt" || [dict get $record model] ne $model} {
-                error "ft::check: $file holds a device of model [dict get $record model] (line\
-                       [dict get $record line]); the primitive is made of $model"
-            }
-            set region [DeviceRegion $tree $def $gate_layer [dict get $record x] [dict get $record y]]
-            if {$region eq ""} {
-                error "ft::check: $file line [dict get $record line]: the device at [dict get $record x]\
-                       [dict get $record y] lies on no $gate_layer of $def"
-            }
-            lappend fingers [dict create instance $path file $file line [dict get $record line] model $model \
-                box [lindex [TransformRects $transform [list $region]] 0] \
-                gate [NetName $nets $prefix[dict get $record gate]]]
+        foreach gate $gates_of($def) {
+            lassign $gate file line node region
+            lappend fingers [list $path $file $line [lindex [TransformRects $transform [list $region]] 0] \
+                                 [NetName $nets $prefix$node]]
         }
     }
     array set gates {}
     set i 0
     foreach f $fingers {
-        BucketAdd gates $size "" $i [dict get $f box]
+        BucketAdd gates $size "" $i [lindex $f 3]
         incr i
     }
 
     # diffusion beside each gate
     set problems {}
     set out {}
-    set i 0
+    set i -1
     foreach f $fingers {
-        lassign [dict get $f box] gx0 gy0 gx1 gy1
-        foreach id [BucketFind gates $size "" [dict get $f box]] {
+        incr i
+        lassign $f path file line box gate
+        lassign $box gx0 gy0 gx1 gy1
+        foreach id [BucketFind gates $size "" $box] {
             if {$id <= $i} continue
-            lassign [dict get [lindex $fingers $id] box] x0 y0 x1 y1
+            lassign [lindex $fingers $id 3] x0 y0 x1 y1
             if {max($x0, $gx0) < min($x1, $gx1) && max($y0, $gy0) < min($y1, $gy1)} {
                 lappend problems "the gate of [FingerName $f] lies over the gate of [FingerName [lindex $fingers $id]]"
             }
         }
-        set sides {left {} right {} bottom {} top {}}
-        set nets_at {left {} right {} bottom {} top {}}
-        foreach id [BucketFind bucket $size "" [dict get $f box]] {
-            lassign [lindex $pieces $id] x0 y0 x1 y1 path net
+        set left {}
+        set right {}
+        set bottom {}
+        set top {}
+        set terminals {}
+        foreach id [BucketFind bucket $size "" $box] {
+            lassign [lindex $pieces $id] x0 y0 x1 y1 where net
             if {max($x0, $gx0) < min($x1, $gx1) && max($y0, $gy0) < min($y1, $gy1)} {
-                lappend problems "the gate of [FingerName $f] lies over the diffusion of [expr {$path eq [dict get $f instance] ? "its own cell" : [PathName $path]}]"
+                lappend problems "the gate of [FingerName $f] lies over the diffusion of [expr {$where eq $path ? "its own cell" : [PathName $where]}]"
                 continue
             }
-            set along ""
             if {$x1 == $gx0 && max($y0, $gy0) < min($y1, $gy1)} {
-                set side left
-                set along [list [expr {max($y0, $gy0)}] [expr {min($y1, $gy1)}]]
+                lappend left [expr {max($y0, $gy0)}] [expr {min($y1, $gy1)}] $net
             } elseif {$x0 == $gx1 && max($y0, $gy0) < min($y1, $gy1)} {
-                set side right
-                set along [list [expr {max($y0, $gy0)}] [expr {min($y1, $gy1)}]]
+                lappend right [expr {max($y0, $gy0)}] [expr {min($y1, $gy1)}] $net
             } elseif {$y1 == $gy0 && max($x0, $gx0) < min($x1, $gx1)} {
-                set side bottom
-                set along [list [expr {max($x0, $gx0)}] [expr {min($x1, $gx1)}]]
+                lappend bottom [expr {max($x0, $gx0)}] [expr {min($x1, $gx1)}] $net
             } elseif {$y0 == $gy1 && max($x0, $gx0) < min($x1, $gx1)} {
-                set side top
-                set along [list [expr {max($x0, $gx0)}] [expr {min($x1, $gx1)}]]
+                lappend top [expr {max($x0, $gx0)}] [expr {min($x1, $gx1)}] $net
             }
-            if {$along eq ""} continue
-            dict lappend sides $side $along
-            if {$net ni [dict get $nets_at $side]} { dict lappend nets_at $side $net }
         }
-        set across [expr {[llength [dict get $sides left]] || [llength [dict get $sides right]]}]
-        set along_y [expr {[llength [dict get $sides bottom]] || [llength [dict get $sides top]]}]
-        if {$across && $along_y} {
+        set across [expr {[llength $left] || [llength $right]}]
+        set along [expr {[llength $bottom] || [llength $top]}]
+        if {$across && $along} {
             lappend problems "[FingerName $f] has diffusion beside its gate on sides of both axes"
             continue
         }
-        if {!$across && !$along_y} {
+        if {!$across && !$along} {
             lappend problems "[FingerName $f] has no diffusion beside its gate"
             continue
         }
         if {$across} {
             set ends {left right}
             set length [expr {$gy1 - $gy0}]
-            dict set f l [expr {$gx1 - $gx0}]
-            dict set f w $length
+            set l [expr {$gx1 - $gx0}]
         } else {
             set ends {bottom top}
             set length [expr {$gx1 - $gx0}]
-            dict set f l [expr {$gy1 - $gy0}]
-            dict set f w $length
+            set l [expr {$gy1 - $gy0}]
         }
-        set terminals {}
         set faults {}
         foreach side $ends {
-            set covered [Covered [dict get $sides $side]]
-            lappend terminals {*}[dict get $nets_at $side]
+            set intervals {}
+            foreach {a b net} [set $side] {
+                lappend intervals [list $a $b]
+                if {$net ni $terminals} { lappend terminals $net }
+            }
+            set covered [Covered $intervals]
             if {$covered == 0} {
                 set meets [GateBeside gates $size $fingers $i $side]
                 lappend faults "has no diffusion beside its gate on its $side[expr {$meets eq "" ? "" : ", where it meets the gate of $meets"}]"
@@ -665,18 +653,15 @@ proc ft::MosFingers {kit tree cell instances nets dev family} {
                 lappend faults "meets diffusion along [Length $covered] um of the [Length $length] um of its gate's $side side"
             }
         }
-        dict set f x $gx0
-        dict set f y $gy0
-        dict set f terminals $terminals
         set dummy [expr {[llength $terminals] > 0}]
         foreach t $terminals {
-            if {$t ne [dict get $f gate]} { set dummy 0 }
+            if {$t ne $gate} { set dummy 0 }
         }
         if {[llength $faults] && !$dummy} {
             foreach fault $faults { lappend problems "[FingerName $f] $fault" }
         }
-        lappend out $f
-        incr i
+        lappend out [dict create instance $path file $file line $line model $model box $box x $gx0 y $gy0 \
+                         w $length l $l gate $gate terminals $terminals]
     }
     if {[llength $problems]} {
         set shown [lrange $problems 0 3]
@@ -686,10 +671,39 @@ proc ft::MosFingers {kit tree cell instances nets dev family} {
     return $out
 }
 
-# A finger's instance and position as messages name it: "finger_3p2_0 at 3.8 0.4 um".
+# The MOS gates of the records of cell DEF of TREE, each {file line gate-node region}: the
+# region of GATE_LAYER under the record's corner. A record of another class or model than MODEL,
+# or one on no gate, is an error naming the file and line.
+proc ft::DefGates {tree def model gate_layer} {
+    set ext [dict get $tree $def ext]
+    set file [dict get $ext file]
+    set out {}
+    foreach record [dict get $ext devices] {
+        if {[dict get $record class] ne "msubckt" || [dict get $record model] ne $model} {
+            error "ft::check: $file holds a device of model [dict get $record model] (line\
+                   [dict get $record line]); the primitive is made of $model"
+        }
+        set region [DeviceRegion $tree $def $gate_layer [dict get $record x] [dict get $record y]]
+        if {$region eq ""} {
+            error "ft::check: $file line [dict get $record line]: the device at [dict get $record x]\
+                   [dict get $record y] lies on no $gate_layer of $def"
+        }
+        lappend out [list $file [dict get $record line] [dict get $record gate] $region]
+    }
+    return $out
+}
+
+# A finger's instance and position as messages name it: "finger_3p2_0 at 3.8 0.4 um". FINGER
+# is a dict of instance and box, or a list of path, file, line and box.
 proc ft::FingerName {finger} {
-    lassign [dict get $finger box] x0 y0
-    return "[PathName [dict get $finger instance]] at [Length $x0] [Length $y0] um"
+    if {[dict exists $finger instance]} {
+        set path [dict get $finger instance]
+        set box [dict get $finger box]
+    } else {
+        lassign $finger path - - box
+    }
+    lassign $box x0 y0
+    return "[PathName $path] at [Length $x0] [Length $y0] um"
 }
 
 proc ft::PathName {path} {
@@ -711,21 +725,21 @@ proc ft::Covered {along} {
     return $total
 }
 
-# The instance whose gate meets the SIDE of the gate of finger I of FINGERS (GATES: their bucket
-# index of SIZE), or "".
+# The instance whose gate meets the SIDE of the gate of finger I of FINGERS (lists of path,
+# file, line and box; GATES their bucket index of SIZE), or "".
 proc ft::GateBeside {var size fingers i side} {
     upvar 1 $var gates
-    lassign [dict get [lindex $fingers $i] box] gx0 gy0 gx1 gy1
+    lassign [lindex $fingers $i 3] gx0 gy0 gx1 gy1
     foreach id [BucketFind gates $size "" [list $gx0 $gy0 $gx1 $gy1]] {
         if {$id == $i} continue
-        lassign [dict get [lindex $fingers $id] box] x0 y0 x1 y1
+        lassign [lindex $fingers $id 3] x0 y0 x1 y1
         set meets [switch -- $side {
             left   { expr {$x1 == $gx0 && max($y0, $gy0) < min($y1, $gy1)} }
             right  { expr {$x0 == $gx1 && max($y0, $gy0) < min($y1, $gy1)} }
             bottom { expr {$y1 == $gy0 && max($x0, $gx0) < min($x1, $gx1)} }
             top    { expr {$y0 == $gy1 && max($x0, $gx0) < min($x1, $gx1)} }
         }]
-        if {$meets} { return [PathName [dict get [lindex $fingers $id] instance]] }
+        if {$meets} { return [PathName [lindex $fingers $id 0]] }
     }
     return ""
 }
@@ -1222,23 +1236,28 @@ proc ft::TraceWorld {kit tree cell own} {
     set eager {}
     set base 0
     set u 0
+    array set tapped {}
     foreach use [dict get $mag uses] {
         lassign $use child - transform
-        lassign [TraceSummary $kit $tree $child] count list
-        if {![llength $list]} continue
-        set tapped 0
-        foreach item $list {
-            if {[lindex $item 1] in $taps} {
-                set tapped 1
-                break
+        if {![info exists tapped($child)]} {
+            lassign [TraceSummary $kit $tree $child] count list
+            set tapped($child) [expr {[llength $list] ? 0 : -1}]
+            foreach item $list {
+                if {[lindex $item 1] in $taps} {
+                    set tapped($child) 1
+                    break
+                }
             }
+            if {!$tapped($child)} { set near($child) [TraceBox $kit $tree $child] }
         }
-        if {$tapped} {
+        if {$tapped($child) < 0} continue
+        if {$tapped($child)} {
+            lassign [TraceSummary $kit $tree $child] count list
             lappend eager {*}[TransformItems $transform $list $base]
             incr base $count
             continue
         }
-        set box [lindex [TransformRects $transform [list [TraceBox $kit $tree $child]]] 0]
+        set box [lindex [TransformRects $transform [list $near($child)]] 0]
         set trace_use($u) [list $child $transform $box]
         BucketAdd trace_use_bucket $size "" $u $box
         incr u
@@ -1318,7 +1337,14 @@ proc ft::TraceAdd {items count} {
         lappend trace_piece($piece) $id
         if {![info exists trace_inside($piece)]} { set trace_inside($piece) 1 }
         if {$x0 < $ox0 || $y0 < $oy0 || $x1 > $ox1 || $y1 > $oy1} { set trace_inside($piece) 0 }
-        BucketAdd trace_bucket $size $key, $id [list $x0 $y0 $x1 $y1]
+        # BucketAdd, written out: the primitive's own paint is most of the world
+        set j0 [expr {$y0 / $size}]
+        set j1 [expr {$y1 / $size}]
+        for {set i [expr {$x0 / $size}]} {$i <= $x1 / $size} {incr i} {
+            for {set j $j0} {$j <= $j1} {incr j} {
+                lappend trace_bucket($key,$i,$j) $id
+            }
+        }
         if {$key in $taps} { dict lappend tap_rects $key [list $x0 $y0 $x1 $y1] }
         incr id
     }
