@@ -35,8 +35,9 @@ $(GALLERY)/built: $(wildcard $(GALLERY_SCRIPT)) $(TCL_SRC) $(wildcard kits/$(KIT
 	touch $@
 
 # The layout check of one built cell in a fresh magic: ft::check CELL on the .mag tree TREE
-# (the gallery after `make gallery`), with TOL as its -tol when given. It exits 1 on FAIL or on
-# an error, and a magic that exits 0 without printing the verdict PASS fails as well.
+# (the gallery after `make gallery`), with TOL as its -tol when given. Its script exits 1 on FAIL
+# or on an error, and a magic that exits 0 without printing the verdict PASS fails as well. make
+# then exits 2, as for every failed recipe, so the recipe names the script's own status.
 TREE ?= $(GALLERY)
 CHECK_LOG = build/$(KIT)/check/$(CELL).log
 
@@ -44,6 +45,8 @@ check-layout:
 	@test -n "$(SHORT)" || { echo "make check-layout: KIT=$(KIT) is not a kit of fathom-tile" \
 		"(sky130A, ihp-sg13g2)" >&2; exit 1; }
 	@test -n "$(CELL)" || { echo "make check-layout: name the cell, as in CELL=pair_abba" >&2; exit 1; }
+	@if [ -e build/$(KIT)/check ] && [ ! -d build/$(KIT)/check ]; then \
+		echo "make check-layout: build/$(KIT)/check is a file, not a folder; delete or move it" >&2; exit 1; fi
 	@mkdir -p build/$(KIT)/check
 	@FT_KIT=$(KIT) FT_CELL=$(CELL) FT_TREE=$(TREE) FT_TOL=$(TOL) $(MAGIC) tools/check_layout.tcl \
 		</dev/null >$(CHECK_LOG) 2>&1; rc=$$?; \
@@ -51,6 +54,7 @@ check-layout:
 	if [ $$rc -eq 0 ] && ! grep -qx 'ft::check $(CELL): PASS' $(CHECK_LOG); then \
 		echo "make check-layout: magic exited 0 without the verdict PASS ($(CHECK_LOG))" >&2; rc=1; \
 	fi; \
+	[ $$rc -eq 0 ] || echo "make check-layout: tools/check_layout.tcl exited $$rc ($(CHECK_LOG))" >&2; \
 	exit $$rc
 
 # The schematic's netlist of amp_fc2. xschem writes the top level as a subcircuit named after

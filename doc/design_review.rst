@@ -12,7 +12,8 @@ covers it.
 Tests are tcltest cases (``tests/tcl``) and pytest cases (``tests/python``), and runs are
 ``signoff run`` configurations. "Not built yet" names the row of ``signoff/pending`` or the
 repair under way that will cover the case. The rows S4, S5 and S6 are split into the repairs
-that mend them, and one more repair of pair_abba (balanced ports) has no review row.
+that mend them, and two more repairs have no review row (the balanced ports of pair_abba and
+the ports rule of ``ft::check``).
 
 Severity is high for wrong silicon or a false pass, medium for a wrong figure or a user's
 first-day failure, and low for style or speed.
@@ -239,6 +240,18 @@ first-day failure, and low for style or speed.
        that A and B see the same resistance from their ports.
      - layout.ports.turn; designs/gallery/port_res.py with its pytest (da and db to their
        fingers joined: 7.005 ohm each, against 8.224 and 10.228 before, run 5c72f7a).
+   * - The ports rule (no review row). Two damages of a draw (seed 1797909021) passed
+       ``ft::check`` and failed LVS: mirror_112 with the labels of s and d3 swapped, which the
+       check read as the devices d1+d3, d2+d3 and d3, and a metal1 bar from the drain of d2 to
+       s, which it read as a device named s and no d2.
+     - high
+     - Each drain port of a primitive is the drain of exactly one device, no device's drain is
+       on s or b, and every port of ft_ports is on a net of its own. A breach fails with
+       ``ports`` and names the port (5).
+     - check.ports.swap and check.ports.short (damage_port_swap.tcl and damage_port_short.tcl
+       on copies of mirror_112), check.ports.cap_short (top and bottom are one net),
+       check.ports.res_short, and check.ports.rule_* (each breach, and a drain port of no
+       device and of two, the second device first and last).
    * - T1. The mirror order C A B C C B A C of single fingers cannot be drawn. Neighbouring
        fingers share a contact column, so a lone A finger shares its drain column with C or B
        and shorts them.

@@ -615,20 +615,36 @@ a hand figure twice as large fails them.
 
 ft::check reads the finished layout as written, not the tiler's memory. It writes every cell of
 CELL's hierarchy, apart from the kit's leaves, into an emptied `build/<kit>/check/CELL/` and has
-Magic read each of them back from there (`flush`). The leaves are read again from the kit. Each
-cell of the hierarchy whose ft_kind is pair, mirror, caparray or resarray is a group. A ring
-(ft_kind ring) is checked with the primitive that holds it. For each group, ft::check flattens
-the primitive, extracts the flattened copy in the same folder and reads the device records of
-its .ext file together with the primitive's properties. The records are the fingers of a pair
-or mirror (model, position, gate and diffusion terminals), the MIM units of a cap array (position,
-top and bottom plate nets) and the segments of a resistor array (position and the nets of its
-two ends).
+Magic read each of them back from there (`flush`). The leaves are read again from the kit. Magic
+then extracts the whole hierarchy into the same folder with every option of its extraction off
+(`extract no all`, then `extract all`), which writes one .ext file for each cell, the leaves
+included. The check reads the .mag and .ext files as text. It never flattens a cell and never
+selects a net in Magic, so its time grows linearly with the layout (see Time below).
+
+Each cell of the hierarchy whose ft_kind is pair, mirror, caparray or resarray is a group. A ring
+(ft_kind ring) is checked with the primitive that holds it. A primitive may hold its leaves at
+any depth, in row cells or via cells of its own, because every cell is read through its uses
+and their transforms. For each group the check reads:
+
+- the nets, from the `merge` and `equiv` records of the .ext of every cell under the primitive,
+  each node named by its path of instances from the primitive (`ring/edge_h_0_m1p05/b`). A net
+  goes by the name of the primitive's port on it.
+- the devices, from the `device` records of the leaves, placed by the transforms of the uses
+  above them. A MIM unit or a resistor segment is whole in its leaf, and its record gives its
+  terminals. A finger is not whole in its leaf. The finger leaf holds the diffusion on one side
+  of its gate only, and the column on the other side belongs to the leaf beside it, so the
+  leaf's record names its own side twice. The check therefore takes the gate of each finger
+  from its record (the region of the device's layer under the record's corner) and finds the
+  diffusion beside each side of the gate in the cells around it, each piece of diffusion on the
+  node of its own cell's .ext. The gate's width and length are read from the gate.
+- the properties of the primitive.
 
 | kind | properties read |
 |---|---|
-| pair, mirror | ft_kind, ft_dev, ft_dummies, ft_ports, ft_ties, ft_ring, FIXED_BBOX |
+| pair | ft_kind, ft_dev, ft_w, ft_l, ft_dummies, ft_ports, ft_ties, ft_ring, FIXED_BBOX |
+| mirror | ft_kind, ft_dev, ft_finger_w, ft_l, ft_ratio, ft_dummies, ft_ports, ft_ties, ft_ring, FIXED_BBOX |
 | caparray | ft_kind, ft_unit, ft_n, ft_counts, ft_grid, ft_dummies, ft_ports, FIXED_BBOX |
-| resarray | ft_kind, ft_dev, ft_segments, ft_join, ft_dummies, ft_ports, FIXED_BBOX |
+| resarray | ft_kind, ft_dev, ft_w, ft_segments, ft_join, ft_dummies, ft_ports, FIXED_BBOX |
 
 | option | default | allowed | meaning |
 |---|---|---|---|
@@ -645,18 +661,33 @@ table `check_options` of tcl/fathomtile/check.tcl.
 
 The arrays print lines of their own:
 
-    ft::check cc4: cc4 (caparray): centroid x y (um) top 0.000 0.000, worst 0.000 (tol 0.010); units top 4 of 4; dummy units 0 of 0
+    ft::check cc4: cc4 (caparray): centroid: one capacitor (top), so no centroid to compare; units top 4 of 4; dummy units 0 of 0
     ft::check rz_amp: rz_amp (resarray): segments 2 of 2 (parallel); dummies at the ends (left right) 1 1 of 1
+
+A breach of the ports rule adds a part to the group's line (`; ports s and d2 are one net, ...`).
+
+The shared readers and the verdict are in tcl/fathomtile/check.tcl (the .mag and .ext readers,
+the nets, the devices, the trace of the ties, the ports rule and the centroids). Each kind's
+reader sits in the section CHECK at the end of its own file: CheckPair in pair.tcl, with the
+group code that a pair and a mirror share (CheckGroup, Fingers, RowEnds, GroupReport),
+CheckMirror in mirror.tcl, CheckCapArray in caparray.tcl and CheckResArray in resarray.tcl.
 
 ### What a group is checked for
 
-- **Centroids.** Every device record of the primitive's device model is a finger, and its
-  position is a corner of its gate. A finger whose gate and diffusion terminals are all one net
-  is a dummy. The other fingers form the devices, a device being the fingers that share gate and
-  drain nets (the drain is the diffusion terminal that is not s). Each device's centroid is
-  taken against the centroid of all fingers that are not dummies, in x and in y. The worst is
-  the largest magnitude over every device and both axes, and a group whose worst exceeds -tol
-  fails with `centroid`. An offset equal to -tol passes.
+- **Centroids.** Every device record under the primitive is a finger of the primitive's device
+  model, and its position is the lower left corner of its gate. A finger whose gate and
+  diffusion terminals are all one net is a dummy. The other fingers form the devices, a device
+  being the fingers that share gate and drain nets (the drain is the diffusion terminal that is
+  not s). Each device's centroid is taken against the centroid of all fingers that are not
+  dummies, in x and in y. The worst is the largest magnitude over every device and both axes,
+  and a group whose worst exceeds -tol fails with `centroid`. An offset equal to -tol passes.
+- **Fingers.** No gate may lie over diffusion or over another gate, and both sides of a gate
+  across its channel must lie wholly beside diffusion. Otherwise the check stops with an error
+  that names each finger at fault by its instance and the corner of its gate, and says what is
+  wrong with it. A dummy may lack the diffusion of one side, as the neighbour of a deleted dummy
+  does, and is still counted as a dummy. The fingers that are not dummies must have one width
+  and one length, and the error for two sizes names each finger of the size that fewer fingers
+  have.
 - **Dummies.** A row is the fingers whose gate corners have the same y, and rows are numbered
   from the top, as the pattern writes them. At each end of a row the dummies are counted from
   that end to the first finger that is not one. Every end whose count differs from ft_dummies
@@ -666,16 +697,17 @@ The arrays print lines of their own:
   when it is one piece and no finger can be reached from outside it. Rects are joined only across
   a shared edge, and the way out may pass between two rects that touch at a corner point, so such
   a ring is open. An open ring fails with `ring open`.
-- **Ring and strip ties.** The kit's wells (nwell on sky130A) are erased in a flattened copy,
-  because Magic's net selection joins an n-tap to its n-well. The net of b is then selected from
-  a rect of b's layer under its port, which follows paint and contacts only, and deleted. Each
-  piece of ring or strip whose tap is still there was not on b's net. A ring piece left fails
-  with `ring untied`, a strip piece left with `strip open` (`not on b`).
+- **Ring and strip ties.** Each ring and strip is traced from the port b through metal,
+  contacts and local interconnect only (see The trace of the ties). A ring piece that the trace
+  does not reach fails with `ring untied`, a strip piece with `strip open` (`not on b`).
 - **Strips.** Each band of ft_ties must hold one piece of the device's tap diffusion, or the
-  group fails with `strip open` (`in 2 pieces`). In a second copy, cut to the primitive's own box
-  (the box of the paint of the primitive's own cell, whose straps run across its whole width),
-  the strip's net must reach both side edges, since the tiler ties every strip at both ends
-  (`not tied at its right end`).
+  group fails with `strip open` (`in 2 pieces`). Traced within the box of the primitive's own
+  paint alone (its straps run across its whole width), the strip must reach both side edges of
+  that box, since the tiler ties every strip at both ends (`not tied at its right end`).
+- **Ports.** Each drain port (da and db of a pair, d1 to dk of a mirror) must be the drain of
+  exactly one device, no device's drain may be on s or b, and every port of ft_ports must be on
+  a net of its own. A breach fails with `ports` and names the port
+  (`ports (mirror_112: d3 is the drain of 3 devices (d3, d1+d3, d2+d3))`).
 
 A primitive without ft_ring has no ring to check, and its line says so. Its strips are still
 traced to b, so a pair of four rows without a ring fails with `strip open (... strip 2 not on b)`.
@@ -684,13 +716,14 @@ Its second strip reaches b only through the substrate.
 ### What an array is checked for
 
 - **Capacitors and their centroids.** Every device record of a cap array is a MIM unit of the
-  unit's model (ft_unit in the kit record), and its position is a corner of its plate. A unit
-  whose top plate is on the net of its bottom plate is a dummy. The other units form the
-  capacitors, a capacitor being the units that share a top plate net. Each capacitor's centroid
-  is taken against the centroid of all units that are not dummies, in x and in y, and the worst
-  offset is held against -tol as for the fingers (`centroid`). This holds for every array. A
-  -ratio array without -centroid is filled row by row and fails (`-n 8 -ratio 1:3` puts capacitor
-  1 at -11.0, -5.5 um). An array of one capacitor has that capacitor's offset 0 by construction.
+  unit's model (ft_unit in the kit record), and its position is the lower left corner of its
+  plate. A unit whose top plate is on the net of its bottom plate is a dummy. The other units
+  form the capacitors, a capacitor being the units that share a top plate net. Each capacitor's
+  centroid is taken against the centroid of all units that are not dummies, in x and in y, and
+  the worst offset is held against -tol as for the fingers (`centroid`). A -ratio array without
+  -centroid is filled row by row and fails (`-n 8 -ratio 1:3` puts capacitor 1 at -11.0,
+  -5.5 um). An array of one capacitor has no other centroid to compare its own with, and its
+  line says so.
 - **Units.** The top plate ports name the capacitors (top, or top1 and top2), and each must hold
   the units that ft_counts gives it, or the group fails with `units` (`top has 3, ft_counts 4`).
   Units on a top plate net that is no port, and units whose bottom plate is off the net bottom,
@@ -704,6 +737,31 @@ Its second strip reaches b only through the substrate.
 - **End dummies.** Along the row from either end, the dummies are counted to the first segment
   that is not one. Each end whose count differs from ft_dummies fails with `dummies`, naming the
   end (`left end has 0, ft_dummies 1`).
+- **Ports.** Every port of ft_ports (top or top1 and top2 and bottom, p and m) must be on a net
+  of its own, or the group fails with `ports`. A cap array whose plates are shorted reads every
+  unit as a dummy, and fails with `ports (cc4: top and bottom are one net)`.
+
+### The trace of the ties
+
+Magic's extraction joins every psub tap to the substrate and every n-tap to its well, so its
+.ext cannot show whether a ring is tied. The ties are traced instead by a pass of the check's own
+over the rects of the .mag text. A type is traced when it lies on a plane of the kit's routing
+layers (the route's tie, strap, spine, stub and via, and each tap's metal and bridge: locali,
+metal1 and metal2 on sky130A) or is the diffusion of a kit tap. The types, their planes and the
+residues of each contact are read from the tech file that Magic loaded (its types and contact
+sections). Each traced type has keys, its plane or the tap type itself, and a contact has the
+keys of its residues (locali and metal1 for viali, mvpsubdiff and locali for mvpsubdiffcont). Two
+rects that overlap or share an edge are joined when they share a key. Wells, the substrate, poly
+and the devices' own diffusion are never traced, so a ring tied only through its n-well or the
+substrate is untied.
+
+The pieces of each cell definition are worked out once, its rects of one key merged where they
+abut in a row or a column, so that a ring of 6900 edge leaves is a few rects. The primitive's
+own paint and the children that hold tap diffusion (its strip leaves, its ring) are read in at
+once. Any other child (a finger) is read in only when the trace comes near its box, so that the
+fingers that no tie comes near are never read. The trace from a strip to the side edges keeps to
+the pieces that lie within the box of the primitive's own paint, and a piece within the box is
+never merged with one outside it.
 
 ### Errors
 
@@ -712,16 +770,28 @@ Nothing passes by finding nothing. These are errors, never a FAIL or a PASS:
 | input | error |
 |---|---|
 | a cell that is not in memory, or a name that cannot be a folder | names the cell |
+| a plain file in place of the check folder or of a folder above it (build/<kit>/check) | names ft::check and the file to delete or move |
 | a cell whose file Magic did not find | names the file |
-| a .mag line of another form, a layer that the tech does not know, a file without its `<< end >>` line, a layout of another tech | names the file (and the line) |
+| a .mag line of another form, a layer that the tech does not know, a file without its `<< end >>` line, a layout of another tech, an arrayed use, a use without its transform | names the file (and the line) |
 | a hierarchy without a cell of kind pair, mirror, caparray or resarray | names the cell and the kinds read |
 | a primitive of another kind | names the cell and the kind |
-| a primitive that lacks a property of its kind (see the table above), or a port s or b (pair, mirror), top or top1 and top2 and bottom (caparray), p or m (resarray) | names the property or port |
+| a primitive that lacks a property of its kind (see the table above), or a port s, b or a drain port (pair, mirror), top or top1 and top2 and bottom (caparray), p or m (resarray) | names the property or port |
+| a finger width and length (ft_w or ft_finger_w, ft_l) of no leaf family, a segment width (ft_w) of no segment family | names the properties |
 | an array property that is not whole numbers (ft_n, ft_counts, ft_grid, ft_dummies, ft_segments), ft_counts of more than two capacitors or not adding up to ft_n, ft_dummies of a cap array that is neither 0 nor the ring of ft_grid | names the property |
-| a .ext line of another form, a device of a class other than msubckt, csubckt and rsubckt, a device without a terminal beside its gate, a device of another model, fingers or units of two sizes among those that are not dummies, no finger, unit or segment but dummies, lengths in other units than the kit's grid | names the .ext file and the line |
+| a .ext line of another form, a device of a class other than msubckt, csubckt and rsubckt, a device without a terminal beside its gate, a device of another model, a device record on no paint of its device's layer, lengths in other units than the kit's grid | names the .ext file and the line |
+| a .ext that lists other uses than its cell's .mag, a diffusion that is on no node of its cell's .ext | names the .ext file |
+| a gate over diffusion or over another gate, a finger that is not a dummy with a side of its gate not wholly beside diffusion, fingers or units of two sizes among those that are not dummies | names the primitive and each finger at fault, by its instance and position |
+| no finger, unit or segment but dummies, when the ports are on nets of their own | names the primitive |
 | a terminal of the primitive (a port of ft_ports) that the .ext lacks | names the .ext file and the terminal |
 | a cell that Magic does not save (read as read-only, as from a file that another magic locks) | names the file it should have written |
 | an unknown option, a missing or repeated option or value, a -tol that is not a decimal number | names the option |
+
+Three such errors, from tests/tcl/check.test, for a finger of the top row of ABBA/BAAB moved
+0.5 um right, flipped in place, and moved 0.5 um up:
+
+    ft::check: the fingers of f_moved cannot be read as devices: the gate of finger_5p2_12p3 at 6.3 15 um lies over the diffusion of finger_6p8_12p3; finger_5p2_12p3 at 6.3 15 um has no diffusion beside its gate on its right
+    ft::check: the fingers of f_flipped cannot be read as devices: finger_5p2_12p3 at 5.2 15 um has no diffusion beside its gate on its left, where it meets the gate of dummy_3p6_12p3
+    ft::check: the fingers of f_raised cannot be read as devices: finger_5p2_12p3 at 5.8 15.5 um meets diffusion along 5.5 um of the 6 um of its gate's right side
 
 ### make check-layout
 
@@ -731,13 +801,19 @@ on the .mag tree `TREE` (by default `build/<kit>/gallery/`, after `make gallery`
 another magic holds open would be read as read-only cells, which ft::check could not write. The
 target prints the lines of ft::check from `build/<kit>/check/CELL.log`. The batch magic exits 1
 on FAIL or on any error, so the target fails, and a magic that exits 0 without printing the
-verdict PASS fails as well. `make test` (tests/run) runs the target on every cell of
-signoff/gallery_sky130.toml, each a counted step.
+verdict PASS fails as well. make itself then exits 2, its status for every failed recipe (GNU
+make exits 0, 2, or 1 under -q only), so the recipe prints the script's own status before it
+fails (`tools/check_layout.tcl exited 1`). A plain file in place of build/<kit>/check stops the
+target with a message that names it.
+`make test` (tests/run) runs the target on every cell of signoff/gallery_sky130.toml, each a
+counted step. check.test runs each batch magic under a limit of 300 s, and a magic that has not
+exited by then is killed and fails the case.
 
-The check folder then holds the written cells (`pair_abba.mag`, `inp_ring.mag`), the flattened
-copy of each primitive and its extraction (`ft_scratch_check_pair_abba.mag` and `.ext`), and the
-file `owner`. After the check, the cells of the hierarchy in memory are the ones read back from
-that folder.
+The check folder then holds the written cells (`pair_abba.mag`, `inp_ring.mag`), one .ext for
+each cell of the hierarchy, the leaves' included, and the file `owner`. After the check, the
+cells of the hierarchy in memory are the ones read back from that folder. Magic cannot report
+its extraction options, so ft::check sets them back to Magic's defaults (adjust, capacitance,
+coupling, length and lumped resistance on) and empties the extraction path when it ends.
 
 Two checks of cells of the same name share one folder, so a check that another one empties while
 it runs could read the other's files. The file `owner` holds a token of the run that made the
@@ -750,25 +826,50 @@ check.test checks copies of the gallery under the gallery's names, so it must no
 
 | cell | verdict | ft::check alone | make check-layout |
 |---|---|---|---|
-| pair_abba | PASS with offsets 0, 2 dummies at each of 4 ends, psub ring closed and tied, 1 strip | 0.11 s to 0.19 s | 0.60 s |
-| mirror_112 | PASS with offsets 0 (d1 d2 d3), 1 dummy at each end, n-well ring closed and tied, 1 strip | 0.12 s | 0.47 s |
-| mirror_tail | PASS with offsets 0 (d1 d2), 2 dummies at each end, psub ring closed and tied, 1 strip | 0.15 s to 0.18 s | 0.51 s |
-| cc4 | PASS with top 0, 4 of 4 units, no dummy | 5 ms to 8 ms | 0.35 s |
-| rz6 | PASS with 6 of 6 segments in series, no dummy | 6 ms to 7 ms | 0.40 s |
-| cc_amp | PASS with top 0, 47 of 47 units, no dummy | 14 ms to 15 ms | 0.40 s |
-| rz_amp | PASS with 2 of 2 segments in parallel, 1 dummy at each end | 6 ms to 7 ms | 0.38 s |
+| pair_abba | PASS with offsets 0, 2 dummies at each of 4 ends, psub ring closed and tied, 1 strip | 0.11 s to 0.13 s | 0.83 s |
+| mirror_112 | PASS with offsets 0 (d1 d2 d3), 1 dummy at each end, n-well ring closed and tied, 1 strip | 0.12 s to 0.13 s | 0.82 s |
+| mirror_tail | PASS with offsets 0 (d1 d2), 2 dummies at each end, psub ring closed and tied, 1 strip | 0.14 s to 0.16 s | 1.11 s |
+| cc4 | PASS with one capacitor, 4 of 4 units, no dummy | 10 ms to 12 ms | 0.58 s |
+| rz6 | PASS with 6 of 6 segments in series, no dummy | 11 ms to 15 ms | 0.63 s |
+| cc_amp | PASS with one capacitor, 47 of 47 units, no dummy | 33 ms to 39 ms | 0.69 s |
+| rz_amp | PASS with 2 of 2 segments in parallel, 1 dummy at each end | 12 ms to 13 ms | 0.58 s |
 
-The rows of the pair and the mirrors are from commit 085df4d on 2026-12-22, those of the arrays
-from commit 1bf43cc on the same day, each with one magic 8.3.629 on an 8-core machine that other
-jobs shared (load average about 4, and about 5 for the arrays). ft::check alone was timed with
-`::tcl::clock::milliseconds` around four calls on each cell, in a magic that had loaded the
-gallery tree. The time of make check-layout includes the start of magic and the loading of the
-kit.
+The rows are from commit 4d3ac5a on 2026-12-22, with one magic 8.3.629 on an 8-core machine
+that other jobs shared (load average about 3.5 to 4). ft::check alone was timed with
+`::tcl::clock::microseconds` around four calls of ft::CheckCell on each cell, in a magic that had
+loaded the gallery tree. The time of make check-layout includes the start of magic and the
+loading of the kit.
 
-The time grows faster than the finger count. A ringed ABBA/BAAB pair with 2 dummies took
-0.42 s at 64 fingers a device, 2.7 s at 256 and 48 s at 1024, the bound of ft::pair (same
-commit, day and machine). In a profile of commit d6a6e3e at 1024 fingers a device, Magic's net
-selection took 19 s of 44 s. The amplifier's sizing asks for 39 fingers a device at most.
+### Time
+
+A ringed ABBA/BAAB pair with 2 dummies (`ft::pair pN -dev nfet_g5v0d10v5 -w 6 -l 1 -fingers N
+-pattern ABBA/BAAB -dummies 2`, then `ft::guardring pN -tap psub`), saved as a tree and checked
+through tools/check_layout.tcl (`make check-layout ... TREE=<tree>` runs the same script). The
+check of the commit before this one (2666509, which flattened each primitive and selected nets in
+Magic) was run in the same rounds, after each new run.
+
+| fingers a device | check_layout.tcl | ft::check alone | ft::check a finger | check_layout.tcl, 2666509 |
+|---|---|---|---|---|
+| 64 | 0.89 s to 0.99 s | 0.36 s | 5.5 ms | 1.50 s to 2.23 s |
+| 256 | 1.80 s to 2.00 s | 1.15 s to 1.16 s | 4.5 ms | 5.72 s to 5.97 s |
+| 512 | 2.70 s to 2.96 s | 2.06 s to 2.24 s | 4.0 ms | 17.4 s to 18.2 s |
+| 1024 | 5.21 s to 6.20 s | 4.52 s to 5.30 s | 4.4 ms | 65.1 s |
+
+The rows are from commit 4d3ac5a on 2026-12-22, two rounds (three runs at 1024), on the machine
+of the gallery's rows (nproc 8) at a load average of 1.9 to 3.8. ft::check's time a finger,
+taken from its least time at each size, stays within 1.4 times its least from 64 to 1024
+fingers. The whole script's time a finger falls with size, because 0.5 s to 0.7 s of it is the
+start of magic and the loading of the kit and of the tree. An earlier measurement of 2666509
+read 0.68, 2.89, 10.8 and 47.2 s, so the old check ran 1.4 (at 1024) to 3.3 (at 64) times
+slower in these rounds than there.
+
+The check does not yet reach 5 s at 1024 fingers a device on this machine. In two profiled runs
+at 1024 fingers (ft::check 4.6 s and 5.0 s), Magic's hierarchical extraction took 1.9 s to 2.1 s
+and its read-back of the two written cells (`flush`) 0.7 s. Reading the .mag text of the tree
+twice (the cells as found and as written) took 0.5 s, the .ext text 0.1 s, the trace of the
+ties 0.8 s and the fingers with their diffusion 0.3 s. In a run of its own, Magic's extraction
+alone took 0.16 s at 64 fingers and 2.5 s at 1024, 1.2 s of that for the ring of 6900 edge
+leaves.
 
 ### Damage that ft::check fails
 
@@ -786,6 +887,8 @@ check.test runs tools/check_layout.tcl on the copy. Every run below exits 1.
 | damage_dummy.tcl | the outer dummy at the left end of the lowest row deleted | pair_abba | `dummies (pair_abba: row 2 left end has 1, ft_dummies 2)` |
 | damage_baba.tcl | the bottom row BAAB edited to BABA: drain and gate vias of its third and fourth unit swapped | pair_abba | `centroid (pair_abba: da 0.800 um off in x, tol 0.010)`, db -0.800 |
 | damage_mirror_swap.tcl | the drain vias of the second and third unit swapped (order 3 2 1 3 3 2 1 3) | mirror_112 | `centroid (mirror_112: d1 2.600 um off in x, tol 0.010)`, d2 -2.600 |
+| damage_port_swap.tcl | the labels of the ports s and d3 swapped, each keeping its place and port number | mirror_112 | `ports (mirror_112: d3 is the drain of 3 devices (d3, d1+d3, d2+d3))` |
+| damage_port_short.tcl | a metal1 bar from the drain column of device 2 to the source column beside it, in the channel below the row | mirror_112 | `ports (mirror_112: s and d2 are one net, a device of gate g has its drain on s)` |
 | damage_cap_swap.tcl | the metal4 stubs of two neighbouring units of the bottom row moved to the other capacitor's bus, in the gap on each unit's other side | `-n 8 -ratio 1:3 -centroid` (a_swap) | `centroid (a_swap: top1 5.500 um off in x, tol 0.010)`, top2 1.833 |
 | damage_cap_dummy.tcl | the dummy unit at the ring's lower left corner deleted | `-n 8 -ratio 1:3 -centroid -dummies 1` (a_gone) | `dummies (a_gone: 15 dummy units, ft_dummies 16)` |
 | damage_res_dummy.tcl | the dummy segment at the end FT_END (left or right) deleted | rz_amp, at each end | `dummies (rz_amp: left end has 0, ft_dummies 1)` |
@@ -807,6 +910,13 @@ The BABA edit swaps the gate vias with the drain vias. With the drain vias alone
 of the two units would join one device's gate to the other's drain, which LVS does not take.
 The mirror's devices share their gate, so its swap moves the drain vias only.
 
+The two port scripts make two damages like those of the draw of seed 1797909021, which the
+check before the ports rule passed and LVS failed. We have not run LVS on the copies that these
+scripts make. With s and d3 swapped, the fingers of device 1 have their
+drain on d1 and their source on the net that the label d3 now names, so the devices read as
+d1+d3, d2+d3 and d3, each on the group's centroid. With the bar, the drain of device 2 is on s.
+Both keep every centroid, dummy, ring and strip as built.
+
 The second review of the plan (finding S3) found that deleting both ring ties, one strip leaf or
 one ring edge leaf, or editing a BAAB row to BABA, each gets SIGNOFF PASS, because Magic's
 extraction joins every psub tap through the substrate and the edit keeps the netlist. We have
@@ -815,30 +925,32 @@ not run signoff on the copies that these scripts make.
 ### Limits
 
 - The centroid is read from one corner of each gate, so every finger of a group must have the
-  same size. Fingers of two sizes are an error, dummies apart. A deleted dummy at the right end
-  of a row leaves its neighbour's gate without diffusion on one side, and Magic extracts that
-  neighbour with a gate of twice the length. It is still counted as a dummy.
-- Only the kit's wells are erased for the trace. A tech type that Magic joins to a tap and that
-  the kit record does not name as a well would still carry the net.
+  same size. Fingers of two sizes are an error, dummies apart.
+- Devices are read from the records of each cell's .ext. A device that forms only where two
+  cells overlap (the poly of one cell across the diffusion of another) is not read. LVS sees it.
+- The trace joins every type of a traced plane, as it does not read the tech's connect section.
+  An obstruction or fill type on metal1 that Magic does not connect would carry a tie here.
+- A piece of a child cell that crosses the edge of the box of the primitive's own paint is left
+  out of the trace from the strips to the side edges, whole.
 - A strip that has lost the leaf at one of its ends still passes. Its bridge lands on a via1
   array that spans two strip leaves, so the bridge still reaches the leaf beside it. Only DRC
   sees the via1 over the missing metal1.
 - Each primitive is checked as a cell definition, once however often it is placed. Routing
   above the primitives is not read.
-- A cap array of one capacitor is centred by construction, because its centroid is the group's.
-  The group's centroid is not held against the centre of the grid, so such an array with its
-  empty places moved off the half-turn symmetry would still pass.
+- A cap array of one capacitor is not held against the centre of its grid, so such an array with
+  its empty places moved off the half-turn symmetry would still pass.
 - The dummy units are counted, not placed. A dummy moved from the ring into an empty place of
   the grid keeps the count and passes.
 - The series chain of a resistor array is not traced, and the segments' sizes are not compared.
   A cut join on metal1 keeps every segment and passes ft::check. LVS sees it.
 - The .mag reader takes the line forms that Magic 8.3 writes (rect, tri, use, transform, box,
-  array, rlabel, flabel, port, string, timestamp, magscale and tech). Any other line is an error,
-  even one that Magic would read. The .ext reader takes devices of the classes msubckt, csubckt
-  and rsubckt only, which is what the sky130A extraction writes for the MOS devices, the MIM
-  units and the segments.
+  rlabel, flabel, port, string, timestamp, magscale and tech). Any other line is an error, even
+  one that Magic would read, and so is an arrayed use. The .ext reader takes devices of the
+  classes msubckt, csubckt and rsubckt only, which is what the sky130A extraction writes for the
+  MOS devices, the MIM units and the segments.
 - The ring is found as the tap diffusion in its band. A ring drawn elsewhere than FIXED_BBOX
   says is not found and fails as open.
+- ft::check leaves Magic's extraction options at Magic's defaults, whatever they were before.
 
 ## Ties, vias and ports of the pair
 
