@@ -262,8 +262,9 @@ proc ft::PaintAt {layer xc yc width height} {
 }
 
 # CHECK
-# The reader of ft::check for a pair, and the reader of a group of fingers that a pair and a
-# mirror share (CheckGroup, Fingers, RowEnds, GroupReport).
+# The reader of ft::check for a pair, and what a pair and a mirror share of it: the group of
+# fingers (CheckGroup, Fingers, RowEnds, GroupReport), the fingers read from the extraction with
+# the diffusion beside their gates, and the ring and strips with their ties.
 
 # Checks pair CELL (its PROPERTIES) in the extracted TREE: a group whose drain ports are da and
 # db, tiled of fingers of the width ft_w.
@@ -520,4 +521,492 @@ proc ft::GroupReport {cell kind properties centroid ends ring ring_tap strips to
 
     return [dict create line "$cell ($kind): $text" reasons $reasons centroid $centroid ends $ends \
                 ring $ring strips $strips breaches $breaches]
+}
+
+# FINGERS
+
+# The fingers of MOS FAMILY (kit mos record) of device DEV under CELL (INSTANCES, NETS). A finger
+# is a device record of the device's model; its gate is the region of the device's layer under
+# the record's corner, and its diffusion terminals are the diffusion beside the gate, from any
+# cell: a finger leaf holds its own diffusion on one side only, so that its record in the leaf's
+# .ext gives one side twice, and the other side is a column of the leaf beside it. Each finger is
+# a dict of instance, file, line, model, x y (the gate's lower left corner), w l (the gate's width
+# and length), gate (its net) and terminals (the nets on either side; one for a side without
+# diffusion). A finger whose gate lies over diffusion or over another gate, a finger that is not
+# a dummy with a side of its gate not wholly beside diffusion, or a device of another model is an
+# error.
+proc ft::MosFingers {kit tree cell instances nets dev family} {
+    variable bucket_um
+    set device [dict get $kit devices $dev]
+    set model [dict get $device model]
+    set gate_layer [TechType [dict get $device magic]]
+    set contact [TechType [dict get $family contact_layer]]
+    set tables [TechTables]
+    set plane [dict get $tables planes $gate_layer]
+    set diffusion ""
+    foreach residue [dict get $tables residues $contact] {
+        if {[dict get $tables planes $residue] eq $plane} { set diffusion $residue }
+    }
+    if {$diffusion eq ""} {
+        error "ft::check: the contact $contact of the fingers of $dev has no residue on the plane $plane of its gate $gate_layer"
+    }
+
+    # the diffusion of every cell, in CELL's coordinates, and the gates of its records
+    set size [U $bucket_um]
+    array set bucket {}
+    array set diffusion_of {}
+    array set gates_of {}
+    set pieces {}
+    set fingers {}
+    foreach instance $instances {
+        lassign $instance path def transform
+        if {![info exists diffusion_of($def)]} {
+            set diffusion_of($def) [DefDiffusion $kit $tree $def $diffusion $contact]
+            set gates_of($def) [DefGates $tree $def $model $gate_layer]
+        }
+        if {![llength $diffusion_of($def)] && ![llength $gates_of($def)]} continue
+        set prefix [expr {$path eq "" ? "" : "$path/"}]
+        foreach piece $diffusion_of($def) {
+            lassign $piece rects node
+            set net [NetName $nets $prefix$node]
+            foreach r [TransformRects $transform $rects] {
+                set id [llength $pieces]
+                lappend pieces [list {*}$r $path $net]
+                BucketAdd bucket $size "" $id $r
+            }
+        }
+        foreach gate $gates_of($def) {
+            lassign $gate file line node region
+            lappend fingers [list $path $file $line [lindex [TransformRects $transform [list $region]] 0] \
+                                 [NetName $nets $prefix$node]]
+        }
+    }
+    array set gates {}
+    set i 0
+    foreach f $fingers {
+        BucketAdd gates $size "" $i [lindex $f 3]
+        incr i
+    }
+
+    # diffusion beside each gate
+    set problems {}
+    set out {}
+    set i -1
+    foreach f $fingers {
+        incr i
+        lassign $f path file line box gate
+        lassign $box gx0 gy0 gx1 gy1
+        foreach id [BucketFind gates $size "" $box] {
+            if {$id <= $i} continue
+            lassign [lindex $fingers $id 3] x0 y0 x1 y1
+            if {max($x0, $gx0) < min($x1, $gx1) && max($y0, $gy0) < min($y1, $gy1)} {
+                lappend problems "the gate of [FingerName $f] lies over the gate of [FingerName [lindex $fingers $id]]"
+            }
+        }
+        set left {}
+        set right {}
+        set bottom {}
+        set top {}
+        set terminals {}
+        foreach id [BucketFind bucket $size "" $box] {
+            lassign [lindex $pieces $id] x0 y0 x1 y1 where net
+            if {max($x0, $gx0) < min($x1, $gx1) && max($y0, $gy0) < min($y1, $gy1)} {
+                lappend problems "the gate of [FingerName $f] lies over the diffusion of [expr {$where eq $path ? "its own cell" : [PathName $where]}]"
+                continue
+            }
+            if {$x1 == $gx0 && max($y0, $gy0) < min($y1, $gy1)} {
+                lappend left [expr {max($y0, $gy0)}] [expr {min($y1, $gy1)}] $net
+            } elseif {$x0 == $gx1 && max($y0, $gy0) < min($y1, $gy1)} {
+                lappend right [expr {max($y0, $gy0)}] [expr {min($y1, $gy1)}] $net
+            } elseif {$y1 == $gy0 && max($x0, $gx0) < min($x1, $gx1)} {
+                lappend bottom [expr {max($x0, $gx0)}] [expr {min($x1, $gx1)}] $net
+            } elseif {$y0 == $gy1 && max($x0, $gx0) < min($x1, $gx1)} {
+                lappend top [expr {max($x0, $gx0)}] [expr {min($x1, $gx1)}] $net
+            }
+        }
+        set across [expr {[llength $left] || [llength $right]}]
+        set along [expr {[llength $bottom] || [llength $top]}]
+        if {$across && $along} {
+            lappend problems "[FingerName $f] has diffusion beside its gate on sides of both axes"
+            continue
+        }
+        if {!$across && !$along} {
+            lappend problems "[FingerName $f] has no diffusion beside its gate"
+            continue
+        }
+        if {$across} {
+            set ends {left right}
+            set length [expr {$gy1 - $gy0}]
+            set l [expr {$gx1 - $gx0}]
+        } else {
+            set ends {bottom top}
+            set length [expr {$gx1 - $gx0}]
+            set l [expr {$gy1 - $gy0}]
+        }
+        set faults {}
+        foreach side $ends {
+            set intervals {}
+            foreach {a b net} [set $side] {
+                lappend intervals [list $a $b]
+                if {$net ni $terminals} { lappend terminals $net }
+            }
+            set covered [Covered $intervals]
+            if {$covered == 0} {
+                set meets [GateBeside gates $size $fingers $i $side]
+                lappend faults "has no diffusion beside its gate on its $side[expr {$meets eq "" ? "" : ", where it meets the gate of $meets"}]"
+            } elseif {$covered < $length} {
+                lappend faults "meets diffusion along [Length $covered] um of the [Length $length] um of its gate's $side side"
+            }
+        }
+        set dummy [expr {[llength $terminals] > 0}]
+        foreach t $terminals {
+            if {$t ne $gate} { set dummy 0 }
+        }
+        if {[llength $faults] && !$dummy} {
+            foreach fault $faults { lappend problems "[FingerName $f] $fault" }
+        }
+        lappend out [dict create instance $path file $file line $line model $model box $box x $gx0 y $gy0 \
+                         w $length l $l gate $gate terminals $terminals]
+    }
+    if {[llength $problems]} {
+        set shown [lrange $problems 0 3]
+        if {[llength $problems] > 4} { lappend shown "and [expr {[llength $problems] - 4}] more" }
+        error "ft::check: the fingers of $cell cannot be read as devices: [join $shown {; }]"
+    }
+    return $out
+}
+
+# The MOS gates of the records of cell DEF of TREE, each {file line gate-node region}: the
+# region of GATE_LAYER under the record's corner. A record of another class or model than MODEL,
+# or one on no gate, is an error naming the file and line.
+proc ft::DefGates {tree def model gate_layer} {
+    set ext [dict get $tree $def ext]
+    set file [dict get $ext file]
+    set out {}
+    foreach record [dict get $ext devices] {
+        if {[dict get $record class] ne "msubckt" || [dict get $record model] ne $model} {
+            error "ft::check: $file holds a device of model [dict get $record model] (line\
+                   [dict get $record line]); the primitive is made of $model"
+        }
+        set region [DeviceRegion $tree $def $gate_layer [dict get $record x] [dict get $record y]]
+        if {$region eq ""} {
+            error "ft::check: $file line [dict get $record line]: the device at [dict get $record x]\
+                   [dict get $record y] lies on no $gate_layer of $def"
+        }
+        lappend out [list $file [dict get $record line] [dict get $record gate] $region]
+    }
+    return $out
+}
+
+# A finger's instance and position as messages name it: "finger_3p2_0 at 3.8 0.4 um". FINGER
+# is a dict of instance and box, or a list of path, file, line and box.
+proc ft::FingerName {finger} {
+    if {[dict exists $finger instance]} {
+        set path [dict get $finger instance]
+        set box [dict get $finger box]
+    } else {
+        lassign $finger path - - box
+    }
+    lassign $box x0 y0
+    return "[PathName $path] at [Length $x0] [Length $y0] um"
+}
+
+proc ft::PathName {path} {
+    return [expr {$path eq "" ? "the primitive's own paint" : $path}]
+}
+
+# The length covered by the intervals ALONG ({a b} ...), overlaps counted once.
+proc ft::Covered {along} {
+    set total 0
+    set end ""
+    foreach interval [lsort -integer -index 0 $along] {
+        lassign $interval a b
+        if {$end ne "" && $a < $end} { set a $end }
+        if {$b > $a} {
+            incr total [expr {$b - $a}]
+            set end $b
+        }
+    }
+    return $total
+}
+
+# The instance whose gate meets the SIDE of the gate of finger I of FINGERS (lists of path,
+# file, line and box; GATES their bucket index of SIZE), or "".
+proc ft::GateBeside {var size fingers i side} {
+    upvar 1 $var gates
+    lassign [lindex $fingers $i 3] gx0 gy0 gx1 gy1
+    foreach id [BucketFind gates $size "" [list $gx0 $gy0 $gx1 $gy1]] {
+        if {$id == $i} continue
+        lassign [lindex $fingers $id 3] x0 y0 x1 y1
+        set meets [switch -- $side {
+            left   { expr {$x1 == $gx0 && max($y0, $gy0) < min($y1, $gy1)} }
+            right  { expr {$x0 == $gx1 && max($y0, $gy0) < min($y1, $gy1)} }
+            bottom { expr {$y1 == $gy0 && max($x0, $gx0) < min($x1, $gx1)} }
+            top    { expr {$y0 == $gy1 && max($x0, $gx0) < min($x1, $gx1)} }
+        }]
+        if {$meets} { return [PathName [lindex $fingers $id 0]] }
+    }
+    return ""
+}
+
+# The diffusion pieces of cell DEF of TREE, of the types DIFFUSION and CONTACT, that are its own
+# paint: one {rects node} a piece, the node of DEF's .ext that the piece is on. A node's corner
+# in the .ext (the first tile Magic found of it) lies on the paint of the node's type, which is
+# joined to the piece through the cell's contacts.
+proc ft::DefDiffusion {kit tree def diffusion contact} {
+    variable check_cache
+    set key [list diffusion $def $diffusion]
+    if {[dict exists $check_cache $key]} { return [dict get $check_cache $key] }
+    set mag [dict get $tree $def mag]
+    set rects [dict get $mag rects]
+    if {![dict exists $rects $diffusion] && ![dict exists $rects $contact]} {
+        dict set check_cache $key {}
+        return {}
+    }
+    set keys [TraceKeys $kit]
+    dict set keys $diffusion [list $diffusion]
+    dict set keys $contact [lsort -unique [concat [expr {[dict exists $keys $contact] ? [dict get $keys $contact] : {}}] $diffusion]]
+    set pieces [ItemPieces [lindex [TracePieces [lindex [OwnItems $mag $keys] 1]] 1]]
+
+    set tables [TechTables]
+    set ext [dict get $tree $def ext]
+    set out {}
+    foreach piece $pieces {
+        if {![dict exists $piece $diffusion]} continue
+        set node ""
+        dict for {name record} [dict get $ext nodes] {
+            lassign $record x y type
+            if {![dict exists $tables names $type]} continue
+            set type [dict get $tables names $type]
+            if {![dict exists $keys $type]} continue
+            foreach k [dict get $keys $type] {
+                if {![dict exists $piece $k]} continue
+                foreach r [dict get $piece $k] {
+                    lassign $r x0 y0 x1 y1
+                    if {$x0 <= $x && $x < $x1 && $y0 <= $y && $y < $y1} { set node $name }
+                }
+            }
+            if {$node ne ""} break
+        }
+        if {$node eq ""} {
+            lassign [lindex [dict get $piece $diffusion] 0] x0 y0
+            error "ft::check: [dict get $ext file] has no node on the diffusion of $def at $x0 $y0"
+        }
+        lappend out [list [dict get $piece $diffusion] $node]
+    }
+    dict set check_cache $key $out
+    return $out
+}
+
+# RING AND STRIPS
+
+# The ring and strip ties of a primitive in its world (TraceWorld): RING (RingPieces, or "" for
+# none) and STRIPS (StripPieces), each piece's point traced from PORT ({layer x0 y0 x1 y1}, the
+# port b) through the whole world, and each strip's pieces traced within the box OWN to its side
+# edges. RING gets tied, each strip tied, left and right.
+proc ft::TraceTies {port ring ring_key strips strip_key own} {
+    lassign $port layer px0 py0 px1 py1
+    set start {}
+    foreach key [dict get [TraceKeys [Kit ft::check]] [TechType $layer]] {
+        lappend start {*}[TraceUnder $key [list $px0 $py0 $px1 $py1]]
+    }
+    set found [expr {[llength $start] > 0}]
+    set reached [TraceFrom $start 0]
+
+    if {$ring ne ""} {
+        dict set ring tied [expr {$found && [llength [dict get $ring points]]}]
+        foreach point [dict get $ring points] {
+            if {![TraceReached $reached [TraceAt $ring_key $point]]} { dict set ring tied 0 }
+        }
+    }
+    lassign $own ox0 - ox1 -
+    set strips [lmap strip $strips {
+        dict set strip tied [expr {$found && [llength [dict get $strip points]]}]
+        dict set strip left 0
+        dict set strip right 0
+        foreach point [dict get $strip points] {
+            set at [TraceAt $strip_key $point]
+            if {![TraceReached $reached $at]} { dict set strip tied 0 }
+            lassign [TraceSpan [TraceFrom $at 1]] nx0 nx1
+            if {$nx0 ne "" && $nx0 <= $ox0} { dict set strip left 1 }
+            if {$nx1 ne "" && $nx1 >= $ox1} { dict set strip right 1 }
+        }
+        set strip
+    }]
+    return [list $ring $strips]
+}
+
+# Some item of ITEMS is in a piece of REACHED (TraceFrom).
+proc ft::TraceReached {reached items} {
+    variable trace_item
+    foreach id $items {
+        if {[dict exists $reached [lindex $trace_item($id) 0]]} { return 1 }
+    }
+    return 0
+}
+
+# The ring's tap diffusion of LAYERS in LAYOUT, the paint that does not lie inside INTERIOR: a
+# dict of points (one a piece), pieces, outside (the FINGERS that can be reached from outside
+# it) and fingers. The ring is closed when it is one piece and leaves no finger outside. Only
+# a shared edge joins two rects of tap, so a gap of one corner point opens the ring.
+proc ft::RingPieces {layout layers interior fingers} {
+    set rects {}
+    foreach layer $layers {
+        if {![dict exists $layout rects $layer]} continue
+        foreach r [dict get $layout rects $layer] {
+            if {![Within $r $interior]} { lappend rects $r }
+        }
+    }
+    set result [dict create points {} pieces 0 outside [llength $fingers] fingers [llength $fingers]]
+    if {![llength $rects]} { return $result }
+    set grid [CoverGrid [MergeRects $rects]]
+    set points [Pieces $grid]
+    set reached [Outside $grid]
+    set outside 0
+    foreach finger $fingers {
+        set cell [GridCell $grid {*}[dict get $finger point]]
+        if {$cell < 0 || [lindex $reached $cell]} { incr outside }
+    }
+    dict set result points $points
+    dict set result pieces [llength $points]
+    dict set result outside $outside
+    return $result
+}
+
+# RECT {x0 y0 x1 y1} lies inside BOX.
+proc ft::Within {rect box} {
+    lassign $rect x0 y0 x1 y1
+    lassign $box bx0 by0 bx1 by1
+    expr {$x0 >= $bx0 && $y0 >= $by0 && $x1 <= $bx1 && $y1 <= $by1}
+}
+
+# The tap diffusion of LAYERS in LAYOUT inside INTERIOR in each strip band of TIES (um): one dict
+# a strip, with points (one a piece) and pieces.
+proc ft::StripPieces {layout layers interior ties} {
+    set strips {}
+    foreach {ty0 ty1} [lmap v $ties {U $v}] {
+        set rects {}
+        foreach layer $layers {
+            if {![dict exists $layout rects $layer]} continue
+            foreach r [dict get $layout rects $layer] {
+                lassign $r x0 y0 x1 y1
+                if {[Within $r $interior] && $y0 < $ty1 && $y1 > $ty0} { lappend rects $r }
+            }
+        }
+        set points [expr {[llength $rects] ? [Pieces [CoverGrid [MergeRects $rects]]] : {}}]
+        lappend strips [dict create points $points pieces [llength $points]]
+    }
+    return $strips
+}
+
+# GRID
+
+# A grid on the distinct edges of RECTS (internal units), one free column and row kept around
+# them: a dict of xs, ys, nx, ny and cover, the cells that a rect covers (1) as one list, row
+# by row from the bottom.
+proc ft::CoverGrid {rects} {
+    set xs {}
+    set ys {}
+    foreach r $rects {
+        lassign $r x0 y0 x1 y1
+        lappend xs $x0 $x1
+        lappend ys $y0 $y1
+    }
+    set xs [lsort -integer -unique $xs]
+    set ys [lsort -integer -unique $ys]
+    set xs [list [expr {[lindex $xs 0] - 1}] {*}$xs [expr {[lindex $xs end] + 1}]]
+    set ys [list [expr {[lindex $ys 0] - 1}] {*}$ys [expr {[lindex $ys end] + 1}]]
+    set nx [expr {[llength $xs] - 1}]
+    set ny [expr {[llength $ys] - 1}]
+    set cover [lrepeat [expr {$nx * $ny}] 0]
+    foreach r $rects {
+        lassign $r x0 y0 x1 y1
+        set i0 [lsearch -sorted -integer -exact $xs $x0]
+        set i1 [lsearch -sorted -integer -exact $xs $x1]
+        set j0 [lsearch -sorted -integer -exact $ys $y0]
+        set j1 [lsearch -sorted -integer -exact $ys $y1]
+        for {set j $j0} {$j < $j1} {incr j} {
+            for {set i $i0} {$i < $i1} {incr i} {
+                lset cover [expr {$j * $nx + $i}] 1
+            }
+        }
+    }
+    return [dict create xs $xs ys $ys nx $nx ny $ny cover $cover]
+}
+
+# The index of the cell of GRID that holds X Y, or -1 outside the grid.
+proc ft::GridCell {grid x y} {
+    set xs [dict get $grid xs]
+    set ys [dict get $grid ys]
+    set i [lsearch -sorted -integer -bisect $xs $x]
+    set j [lsearch -sorted -integer -bisect $ys $y]
+    if {$i < 0 || $j < 0 || $i >= [dict get $grid nx] || $j >= [dict get $grid ny]} { return -1 }
+    return [expr {$j * [dict get $grid nx] + $i}]
+}
+
+# The covered pieces of GRID, cells joined across shared edges: one point {x y} a piece, the
+# lower-left corner of its first cell, which lies on the piece's paint.
+proc ft::Pieces {grid} {
+    set nx [dict get $grid nx]
+    set ny [dict get $grid ny]
+    set cover [dict get $grid cover]
+    set seen [lrepeat [llength $cover] 0]
+    set points {}
+    for {set start 0} {$start < [llength $cover]} {incr start} {
+        if {![lindex $cover $start] || [lindex $seen $start]} continue
+        lappend points [list [lindex [dict get $grid xs] [expr {$start % $nx}]] \
+                             [lindex [dict get $grid ys] [expr {$start / $nx}]]]
+        lset seen $start 1
+        set queue [list $start]
+        while {[llength $queue]} {
+            set next {}
+            foreach cell $queue {
+                set i [expr {$cell % $nx}]
+                set j [expr {$cell / $nx}]
+                foreach {di dj} {1 0 -1 0 0 1 0 -1} {
+                    set ii [expr {$i + $di}]
+                    set jj [expr {$j + $dj}]
+                    if {$ii < 0 || $jj < 0 || $ii >= $nx || $jj >= $ny} continue
+                    set n [expr {$jj * $nx + $ii}]
+                    if {[lindex $cover $n] && ![lindex $seen $n]} {
+                        lset seen $n 1
+                        lappend next $n
+                    }
+                }
+            }
+            set queue $next
+        }
+    }
+    return $points
+}
+
+# The free cells of GRID that can be reached from its border, as a list of 0 and 1 a cell.
+# A step may go to any of the eight neighbours, so that two covered cells that touch at one
+# corner only do not close the way between them.
+proc ft::Outside {grid} {
+    set nx [dict get $grid nx]
+    set ny [dict get $grid ny]
+    set cover [dict get $grid cover]
+    set reached [lrepeat [llength $cover] 0]
+    lset reached 0 1
+    set queue {0}
+    while {[llength $queue]} {
+        set next {}
+        foreach cell $queue {
+            set i [expr {$cell % $nx}]
+            set j [expr {$cell / $nx}]
+            foreach {di dj} {1 0 -1 0 0 1 0 -1 1 1 1 -1 -1 1 -1 -1} {
+                set ii [expr {$i + $di}]
+                set jj [expr {$j + $dj}]
+                if {$ii < 0 || $jj < 0 || $ii >= $nx || $jj >= $ny} continue
+                set n [expr {$jj * $nx + $ii}]
+                if {![lindex $cover $n] && ![lindex $reached $n]} {
+                    lset reached $n 1
+                    lappend next $n
+                }
+            }
+        }
+        set queue $next
+    }
+    return $reached
 }

@@ -667,10 +667,11 @@ The arrays print lines of their own:
 A breach of the ports rule adds a part to the group's line (`; ports s and d2 are one net, ...`).
 
 The shared readers and the verdict are in tcl/fathomtile/check.tcl (the .mag and .ext readers,
-the nets, the devices, the trace of the ties, the ports rule and the centroids). Each kind's
-reader sits in the section CHECK at the end of its own file: CheckPair in pair.tcl, with the
-group code that a pair and a mirror share (CheckGroup, Fingers, RowEnds, GroupReport),
-CheckMirror in mirror.tcl, CheckCapArray in caparray.tcl and CheckResArray in resarray.tcl.
+the nets, the devices of the arrays, the trace through metal and contacts, the ports rule and the
+centroids). Each kind's reader sits in the section CHECK at the end of its own file: CheckPair in
+pair.tcl, with the code that a pair and a mirror share (the group, the fingers with the
+diffusion beside their gates, the ring and strips with their ties), CheckMirror in mirror.tcl,
+CheckCapArray in caparray.tcl and CheckResArray in resarray.tcl.
 
 ### What a group is checked for
 
