@@ -670,7 +670,9 @@ proc ft::TraceKeys {kit} {
     if {[dict exists $check_cache trace_keys]} { return [dict get $check_cache trace_keys] }
     set tables [TechTables]
     set route [dict get $kit route]
-    set routing [lmap key {tie strap spine stub via} {dict get $route $key}]
+    set routing [lmap key {tie strap spine stub via} {
+        expr {[dict exists $route $key] ? [dict get $route $key] : [continue]}
+    }]
     set taps {}
     dict for {name tap} [dict get $kit taps] {
         lappend routing [dict get $tap metal] [dict get $tap bridge]
