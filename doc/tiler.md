@@ -747,7 +747,7 @@ Its second strip reaches b only through the substrate.
 Magic's extraction joins every psub tap to the substrate and every n-tap to its well, so its
 .ext cannot show whether a ring is tied. The ties are traced instead by a pass of the check's own
 over the rects of the .mag text. A type is traced when it lies on a plane of the kit's routing
-layers (the route's tie, strap, spine, stub and via, and each tap's metal and bridge: locali,
+layers (the route's tie, strap, spine, stub and via, and each tap's metal and bridge, which are locali,
 metal1 and metal2 on sky130A) or is the diffusion of a kit tap. The types, their planes and the
 residues of each contact are read from the tech file that Magic loaded (its types and contact
 sections). Each traced type has keys, its plane or the tap type itself, and a contact has the
