@@ -8,7 +8,7 @@ CONFIGS := gallery_sky130 amp_fc2_sky130
 
 TCL_SRC := $(wildcard tcl/fathomtile/*.tcl)
 
-.PHONY: all test tcltest gallery check-layout netlist signoff pending configs lock clean bench
+.PHONY: all test tcltest gallery layout check-layout netlist signoff pending configs lock clean bench
 
 all: gallery netlist signoff
 
@@ -32,6 +32,36 @@ $(GALLERY)/built: $(wildcard $(GALLERY_SCRIPT)) $(TCL_SRC) $(wildcard kits/$(KIT
 	rm -rf $(@D) && mkdir -p $(@D)
 	cd $(@D) && $(MAGIC) $(CURDIR)/$(GALLERY_SCRIPT) </dev/null >build.log 2>&1 \
 		|| { cat build.log; exit 1; }
+	touch $@
+
+# The amplifier placed: designs/amp_fc2/layout.tcl builds every primitive and array of the
+# kit's sizing from its call, places them from its floorplan and writes the block with
+# ft::write, in one magic process run in $(LAYOUT), so that the files land in its build/<kit>/.
+# Magic exits 0 on a script that does not parse, so a log without the area line fails. The
+# picture is rendered from the GDS; doc/layout_amp_fc2.png is a copy of it.
+SIZES := designs/amp_fc2/sizing/sizes_$(SHORT).json
+LAYOUT := build/$(KIT)/amp_fc2
+PYTHON_EXE ?= python3
+
+layout: $(LAYOUT)/built
+	@grep '^layout: ' $(LAYOUT)/layout.log
+
+$(LAYOUT)/built: designs/amp_fc2/layout.tcl tools/render_gds.py $(wildcard $(SIZES)) $(TCL_SRC) \
+		$(wildcard kits/$(KIT)/kit.tcl) $(wildcard kits/$(KIT)/leaf/*.mag)
+	@test -n "$(SHORT)" || { echo "make layout: KIT=$(KIT) is not a kit of fathom-tile" \
+		"(sky130A, ihp-sg13g2)" >&2; exit 1; }
+	@missing=""; \
+	test -f $(SIZES) || missing="$$missing and no sizing ($(SIZES) does not exist; size.py writes it)"; \
+	ls kits/$(KIT)/leaf/*.mag >/dev/null 2>&1 || missing="$$missing and no leaves (kits/$(KIT)/leaf/ holds no .mag file)"; \
+	test -z "$$missing" || { echo "make layout: $(KIT) has$${missing# and}" >&2; exit 1; }
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && $(MAGIC) $(CURDIR)/designs/amp_fc2/layout.tcl </dev/null >layout.log 2>&1 \
+		|| { cat layout.log; exit 1; }
+	@grep -q '^layout: amp_fc2 .* area ' $(@D)/layout.log || { tail -n 20 $(@D)/layout.log; \
+		echo "make layout: magic exited 0 without the area line ($(@D)/layout.log)" >&2; exit 1; }
+	$(PYTHON_EXE) tools/render_gds.py $(@D)/build/$(KIT)/amp_fc2.gds $(@D)/amp_fc2.png --kit $(KIT) \
+		--title "amp_fc2 on $(KIT), placed, not routed, commit $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)" \
+		--source "make layout KIT=$(KIT) at commit $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)"
 	touch $@
 
 # The layout check of one built cell in a fresh magic: ft::check CELL on the .mag tree TREE
