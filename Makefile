@@ -37,8 +37,9 @@ $(GALLERY)/built: $(wildcard $(GALLERY_SCRIPT)) $(TCL_SRC) $(wildcard kits/$(KIT
 # The amplifier placed: designs/amp_fc2/layout.tcl builds every primitive and array of the
 # kit's sizing from its call, places them from its floorplan and writes the block with
 # ft::write, in one magic process run in $(LAYOUT), so that the files land in its build/<kit>/.
-# Magic exits 0 on a script that does not parse, so a log without the area line fails. The
-# picture is rendered from the GDS; doc/layout_amp_fc2.png is a copy of it.
+# It reads the committed sizing (FT_SIZES, which the tests set, is cleared). Magic exits 0 on
+# a script that does not parse, so a log without the area line fails. The picture is rendered
+# from the GDS; doc/layout_amp_fc2.png is a copy of it.
 SIZES := designs/amp_fc2/sizing/sizes_$(SHORT).json
 LAYOUT := build/$(KIT)/amp_fc2
 PYTHON_EXE ?= python3
@@ -55,7 +56,7 @@ $(LAYOUT)/built: designs/amp_fc2/layout.tcl tools/render_gds.py $(wildcard $(SIZ
 	ls kits/$(KIT)/leaf/*.mag >/dev/null 2>&1 || missing="$$missing and no leaves (kits/$(KIT)/leaf/ holds no .mag file)"; \
 	test -z "$$missing" || { echo "make layout: $(KIT) has$${missing# and}" >&2; exit 1; }
 	rm -rf $(@D) && mkdir -p $(@D)
-	cd $(@D) && $(MAGIC) $(CURDIR)/designs/amp_fc2/layout.tcl </dev/null >layout.log 2>&1 \
+	cd $(@D) && FT_SIZES= $(MAGIC) $(CURDIR)/designs/amp_fc2/layout.tcl </dev/null >layout.log 2>&1 \
 		|| { cat layout.log; exit 1; }
 	@grep -q '^layout: amp_fc2 .* area ' $(@D)/layout.log || { tail -n 20 $(@D)/layout.log; \
 		echo "make layout: magic exited 0 without the area line ($(@D)/layout.log)" >&2; exit 1; }
