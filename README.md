@@ -15,16 +15,18 @@ What is built now, on sky130A:
   L 2 um, and W 6 um, L 1 and 4 um),
   the psub and n-well strips and rings, a cap_mim_m3_1 unit and a res_xhigh_po segment;
 - the gallery cells `pair_abba`, `mirror_112`, `mirror_tail`, `cc4`, `rz6`, `cc_amp` and
-  `rz_amp`, signed off (DRC, LVS, extraction, the pair's layout offset, the mirrors' ratio
-  errors and the arrays' values);
+  `rz_amp`, and every primitive of the amplifier built alone from its sizes (`amp_inp`,
+  `amp_nb`, `amp_fold` and twelve more), signed off (DRC, LVS, extraction, the pair's layout
+  offset, the mirrors' ratio errors and the arrays' values);
 - amp_fc2's gm/ID sizing study (`designs/amp_fc2/sizing`, `doc/study_sizing.md`), which writes
   the ft:: call of every device, snapped to counts that tile;
 - amp_fc2's xschem schematic with its bias, and the loop, offset, start-up, headroom, noise,
   swing and PSRR benches: `signoff/amp_fc2_sky130.toml` holds the schematic to every row but the
   macromodel's at the 25 locked corners.
 
-The amplifier's layout is not built yet. Everything else is open: `signoff/pending` lists every
-row, cell, fault and view not built or not met yet.
+The amplifier is placed but not routed (`make layout KIT=sky130A`, doc/layout_amp_fc2.md), so
+its layout is not signed off yet. Everything else is open: `signoff/pending` lists every row,
+cell, fault and view not built or not met yet.
 
 ## Two commands
 
@@ -101,7 +103,10 @@ Nothing under build/ is committed.
     designs/amp_fc2/xschem/  amp_fc2_sky130.sch (the schematic) and amp_fc2.sym (one symbol for both kits)
     designs/amp_fc2/benches/ ngspice decks: loop, offset, startup, headroom, noise, swing, psrr
 
+    designs/amp_fc2/layout.tcl  the amplifier's floorplan table and its build from sizes_<kit>.json
+
     make netlist KIT=sky130A                    # build/sky130A/netlist/amp_fc2.spice, by xschem in batch
+    make layout KIT=sky130A                     # build/sky130A/amp_fc2/: amp_fc2 placed (not routed), its PNG
 
     python3 designs/amp_fc2/sizing/lut.py       # rewrites lut_sky130.npz (about 30 s on 6 workers)
     python3 designs/amp_fc2/sizing/size.py      # prints the budget, rewrites sizes_sky130.json
