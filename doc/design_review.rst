@@ -215,10 +215,13 @@ first-day failure, and low for style or speed.
      - Every placed instance is given its own name as it is placed, so that tiling time grows
        linearly, and a benchmark against the kit's own device generator keeps it so (3). The
        finger count has a stated upper bound (4).
-     - sky130A.place.names (every instance named as placed); ``make bench``, run in
-       doc/bench_tiling.md (7086aa6: 800 fingers in 1.05 s, 0.38 of the generator's time).
-       The growth is not yet linear (1.32 ms a finger at 800 against 0.92 at 400), because
-       Magic updates the parent's bounding box over all instances on every ``getcell``.
+     - sky130A.place.names (every instance named as placed); geometry.test (the gallery's
+       cells flatten to the rects of 2666509); ``make bench``, run in doc/bench_tiling.md
+       (dc0a747: 1600 fingers in 288 ms, 0.015 to 0.052 of the generator's time). The tiler
+       writes each cell as .mag text that Magic loads once. The time a finger is 0.261 ms at
+       96 fingers and 0.175 to 0.204 ms from 400 up, 1.49 times from least to most, against
+       the 1.25 expected: the 96-finger cell holds 25% more instances a finger (ring sides,
+       row-end dummies and spine vias do not grow with the count).
    * - S6, metal ties. The ring reaches the strip only through about 29 ohm of local
        interconnect.
      - medium
