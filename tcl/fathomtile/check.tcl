@@ -93,8 +93,8 @@ proc ft::CheckOptions {arguments} {
 
 # Writes CELL's hierarchy into an emptied build/<kit>/check/CELL/, reads it back, extracts it
 # there and checks every primitive in it from the .mag and .ext text. Returns a dict: lines (one
-# a group, then the verdict line), verdict (PASS or FAIL: reasons) and groups (primitive -> its
-# figures).
+# a group, then the verdict line), verdict (PASS or FAIL: reasons), groups (primitive -> its
+# figures) and files (cell -> the .mag file read back). Every cell written gets its path back.
 proc ft::CheckCell {kit cell tol} {
     variable root
     variable check_kinds
@@ -111,6 +111,7 @@ proc ft::CheckCell {kit cell tol} {
     set dir [file join $root build [dict get $kit name] check $cell]
     set here [pwd]
     set check_cache {}
+    set before {}
     try {
         # what was read
         set cells [CheckTree $cell]
@@ -128,6 +129,10 @@ proc ft::CheckCell {kit cell tol} {
             } else {
                 lappend written $c
             }
+        }
+        foreach c $written {
+            dict set before $c [list [cellname list filepath $c] [cellname list timestamp $c] \
+                                    [expr {"modified" in [cellname list flags $c]}]]
         }
         CheckFolder $dir
         set token "[pid] [::tcl::clock::microseconds]"
@@ -152,8 +157,10 @@ proc ft::CheckCell {kit cell tol} {
         CheckOwner $dir $token
         set cells [CheckTree $cell]
         set tree {}
+        set files {}
         foreach c $cells {
             dict set tree $c mag [CheckSource $kit $c]
+            dict set files $c [CellFile $c]
         }
 
         # primitives
@@ -197,11 +204,38 @@ proc ft::CheckCell {kit cell tol} {
     } finally {
         set check_cache {}
         cd $here
+        CheckGiveBack $before
         load $previous
     }
     set verdict [expr {[llength $reasons] ? "FAIL: [join $reasons {; }]" : "PASS"}]
     lappend lines "ft::check $cell: $verdict"
-    return [dict create lines $lines verdict $verdict groups $groups]
+    return [dict create lines $lines verdict $verdict groups $groups files $files]
+}
+
+# Gives every cell that the check wrote the path, timestamp and state that it had before
+# (BEFORE: cell -> {path timestamp modified}), so that no cell points into the check's folder,
+# which the next check of that name empties, and a `save` writes where it did before the check.
+# A via cell is shared by every tree of the process, and it would otherwise point into the
+# folder of whichever check wrote it last. Magic has no command that marks a cell modified, so
+# a property is set and removed again on each cell that was modified before.
+proc ft::CheckGiveBack {before} {
+    dict for {c state} $before {
+        lassign $state path stamp modified
+        if {[cellname list exists $c] eq "0"} continue
+        # Magic lists the path of a child that it has not read yet with .mag, of one read without.
+        if {$path in {"" default}} {
+            cellname filepath $c default
+        } else {
+            if {[file extension $path] eq ".mag"} { set path [file rootname $path] }
+            cellname filepath $c [expr {[file tail $path] eq $c ? [file dirname $path] : $path}]
+        }
+        cellname timestamp $c $stamp
+        if {$modified} {
+            load $c
+            property ft_check_pending 1
+            property ft_check_pending {}
+        }
+    }
 }
 
 # WORDS, a list, as "a, b and c" with CONJUNCTION.
@@ -265,10 +299,11 @@ proc ft::CellFile {cell} {
 }
 
 # CELL must have been read whole: Magic found its file, and the file reads as a Magic layout.
-# Returns the file as ReadMag reads it ("" for a cell that has no file).
+# Returns the file as ReadMag reads it ("" for a cell that has no file). Magic reads a child
+# only when it is needed, so a child whose file is gone is found here, not by Magic's flag.
 proc ft::CheckSource {kit cell} {
     set file [CellFile $cell]
-    if {"not-found" in [cellname list flags $cell]} {
+    if {"not-found" in [cellname list flags $cell] || ($file ne "" && ![file isfile $file])} {
         error "ft::check: cannot read $file (cell $cell): Magic did not find it"
     }
     if {$file eq ""} { return "" }
