@@ -72,50 +72,53 @@ proc delete_instance {cell name} {
     save_changed $cell
 }
 
-# The via1 of column X (um) between YLO and YHI (um) in CELL's file: its box, internal units.
-# Magic may write one via as touching rects, which are joined; exactly one via must be there.
+# The via-cell instance over column X (um) between YLO and YHI (um) in CELL's file: {name box},
+# the box of its via1 in internal units. The via cells are read from their files beside CELL's;
+# exactly one instance must be there.
 proc column_via {cell x ylo yhi} {
-    set rects [dict get [ft::ReadMag [ft::Kit damage] [file join [pwd] $cell.mag] via1] rects]
+    set kit [ft::Kit damage]
+    set uses [dict get [ft::ReadMag $kit [file join [pwd] $cell.mag] via1] uses]
     set x [ft::U $x]
     set found {}
-    foreach r [dict get $rects via1] {
-        lassign $r x0 y0 x1 y1
-        if {$x0 < $x && $x < $x1 && $y0 >= [ft::U $ylo] && $y1 <= [ft::U $yhi]} { lappend found $r }
+    foreach use $uses {
+        lassign $use child name transform
+        if {![string match ft_via_* $child]} continue
+        set rects [dict get [ft::ReadMag $kit [file join [pwd] $child.mag] via1] rects]
+        if {![dict exists $rects via1]} { error "the via cell $child holds no via1" }
+        set placed [ft::TransformRects $transform [dict get $rects via1]]
+        set box [list [tcl::mathfunc::min {*}[lmap r $placed {lindex $r 0}]] [tcl::mathfunc::min {*}[lmap r $placed {lindex $r 1}]] \
+                      [tcl::mathfunc::max {*}[lmap r $placed {lindex $r 2}]] [tcl::mathfunc::max {*}[lmap r $placed {lindex $r 3}]]]
+        lassign $box x0 y0 x1 y1
+        if {$x0 < $x && $x < $x1 && $y0 >= [ft::U $ylo] && $y1 <= [ft::U $yhi]} { lappend found [list $name $box] }
     }
     if {![llength $found]} {
-        error "no via1 at x [ft::Um $x] um between y $ylo and $yhi um in $cell"
+        error "no via cell at x [ft::Um $x] um between y $ylo and $yhi um in $cell"
     }
-    set found [lsort -integer -index 1 $found]
-    set via [lindex $found 0]
-    foreach r [lrange $found 1 end] {
-        lassign $via vx0 vy0 vx1 vy1
-        lassign $r x0 y0 x1 y1
-        if {$y0 > $vy1} { error "more than one via1 at x [ft::Um $x] um between y $ylo and $yhi um in $cell" }
-        set via [list [expr {min($vx0, $x0)}] $vy0 [expr {max($vx1, $x1)}] [expr {max($vy1, $y1)}]]
+    if {[llength $found] > 1} {
+        error "more than one via cell at x [ft::Um $x] um between y $ylo and $yhi um in $cell: [join [lmap f $found {lindex $f 0}] {, }]"
     }
-    return $via
+    return [lindex $found 0]
 }
 
-# Moves the via1 VIA (a box) to the height of the via1 TO, with a metal1 pad under it that
-# encloses it by via_surround across the stub, as the tiler draws a crossing.
+# Moves the via-cell instance VIA ({name box}) up or down to the height of the via TO, pads and
+# cuts together, as the tiler would have placed it there.
 proc move_via {via to} {
-    lassign $via x0 y0 x1 y1
-    lassign $to - t0 - t1
-    set surround [ft::U [dict get [ft::Kit damage] route via_surround]]
-    box values {*}$via
-    erase via1
-    box values $x0 [expr {$t0 - $surround}] $x1 [expr {$t1 + $surround}]
-    paint metal1
-    box values $x0 $t0 $x1 $t1
-    paint via1
+    lassign $via name box
+    lassign $to - target
+    set dy [expr {[lindex $target 1] - [lindex $box 1]}]
+    select clear
+    select cell $name
+    if {[lindex [what -list] 2 0 0] ne $name} { error "no instance $name in [cellname list window]" }
+    move [expr {$dy > 0 ? "n" : "s"}] [expr {abs($dy)}]
+    select clear
 }
 
-# Swaps the via1 of column XA and of column XB (um) between YLO and YHI (um) in CELL.
+# Swaps the via cells of column XA and of column XB (um) between YLO and YHI (um) in CELL.
 proc swap_vias {cell xa xb ylo yhi} {
     set a [column_via $cell $xa $ylo $yhi]
     set b [column_via $cell $xb $ylo $yhi]
     load $cell
-    if {[lindex $a 1] == [lindex $b 1]} { error "the vias at x $xa and $xb um are on one strap" }
+    if {[lindex $a 1 1] == [lindex $b 1 1]} { error "the vias at x $xa and $xb um are on one strap" }
     move_via $a $b
     move_via $b $a
     save_changed $cell
