@@ -24,6 +24,7 @@ namespace eval ft {
 proc ft::check {args} {
     set kit [Kit ft::check]
     lassign [CheckOptions $args] cell tol strict
+    set cell [PlacedTop $cell ft::check]
     set report [CheckCell $kit $cell $tol]
     foreach line [dict get $report lines] {
         puts $line

@@ -398,6 +398,18 @@ test place.unnamed.badname {ft::PlacedTop with a name that is no cell name keeps
     drop4 ub ft_placed
 } -result {1 1 ft_placed}
 
+test place.unnamed.check {ft::place without -cell, then ft::check NAME: the check names the placement NAME and reads it, a verdict and never the error that no cell NAME is in memory} -setup {
+    home place_home
+    set names [user4 uk]
+    ft::place $names
+} -body {
+    set status [catch {ft::check uk_amp} verdict]
+    list $status [regexp {^(PASS|FAIL: .+)$} $verdict] [cellname list exists ft_placed] [cellname list exists uk_amp] $verdict
+} -cleanup {
+    drop4 uk uk_amp ft_placed
+    file delete -force [file join $root build sky130A check uk_amp]
+} -match glob -result {0 1 0 uk_amp *}
+
 # BAD INPUT
 
 # Each bad call fails with a message that says what is wrong, and leaves the cells as they were.
