@@ -711,9 +711,9 @@ Without -cell, the top cell is made under the name `ft_placed` and ft::place ret
 The proc `ft::PlacedTop CELL` renames it to CELL when no cell CELL is in memory and returns CELL.
 ft::write calls it first, so that `ft::place {inp ld cc rz}` followed by
 `ft::write amp_fc2 -gds` writes amp_fc2. A second ft::place without -cell while ft_placed is in
-memory is an error, so there is never more than one unnamed placement. ft::check does not call
-ft::PlacedTop yet, and `ft::check amp_fc2` after an unnamed placement is still the error that
-no cell amp_fc2 is in memory.
+memory is an error, so there is never more than one unnamed placement. ft::check calls it as
+well, after reading its options, so that `ft::check amp_fc2` after an unnamed placement names it
+amp_fc2 and checks it.
 
 ### Bad input
 
@@ -899,7 +899,7 @@ Nothing passes by finding nothing. These are errors, never a FAIL or a PASS:
 |---|---|
 | a cell that is not in memory, or a name that cannot be a folder | names the cell |
 | a plain file in place of the check folder or of a folder above it (build/<kit>/check) | names ft::check and the file to delete or move |
-| a cell whose file Magic did not find | names the file |
+| a cell whose file is gone or that Magic did not find (Magic reads a child only when it is needed) | names the file |
 | a .mag line of another form, a layer that the tech does not know, a file without its `<< end >>` line, a layout of another tech, an arrayed use, a use without its transform | names the file (and the line) |
 | a hierarchy without a cell of kind pair, mirror, caparray or resarray | names the cell and the kinds read |
 | a primitive of another kind | names the cell and the kind |
@@ -937,9 +937,16 @@ target with a message that names it.
 counted step. check.test runs each batch magic under a limit of 300 s, and a magic that has not
 exited by then is killed and fails the case.
 
-The check folder then holds the written cells (`pair_abba.mag`, `inp_ring.mag`), one .ext for
-each cell of the hierarchy, the leaves' included, and the file `owner`. After the check, the
-cells of the hierarchy in memory are the ones read back from that folder. Magic cannot report
+The check folder then holds the written cells (`pair_abba.mag`, `inp_ring.mag` and the via
+cells, such as `ft_via_2x1_via1_metal1.mag`), one .ext for each cell of the hierarchy, the
+leaves' included, and the file `owner`. After the check, the cells of the hierarchy in memory
+are the ones read back from that folder, and each cell that the check wrote has the path, the
+timestamp and the modified state again that it had before. So no cell points into the check
+folder, which the next check of that name empties, and `save` writes a cell where it would have
+before the check: a built cell into the current folder, a loaded one into its own folder. This
+matters most for the via cells, which every tree of a Magic process shares. Magic has no command
+that marks a cell modified, so the check sets and removes the property ft_check_pending on each
+cell that was modified before. Magic cannot report
 its extraction options, so ft::check sets them back to Magic's defaults (adjust, capacitance,
 coupling, length and lumped resistance on) and empties the extraction path when it ends.
 
@@ -1034,7 +1041,9 @@ capacitors, so each capacitor keeps its count of units and the netlist is kept. 
 its own magic and another magic would read them as read-only, and they fail when the file is
 left unchanged.
 
-The BABA edit swaps the gate vias with the drain vias. With the drain vias alone swapped, each
+Each via of a crossing is an instance of a via cell (see How a tiled cell is written), and the
+swaps move those instances, pads and cuts together. The BABA edit swaps the gate vias with the
+drain vias. With the drain vias alone swapped, each
 of the two units would join one device's gate to the other's drain, which LVS does not take.
 The mirror's devices share their gate, so its swap moves the drain vias only.
 
