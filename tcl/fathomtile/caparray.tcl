@@ -153,23 +153,35 @@ proc ft::DrawCapArray {kit unit grid dummies} {
         }
         incr gap
     }
-    Paint $top 0 $join_top [dict get $reach 1] [expr {$join_top + $join_w}]
+    # The join buses run the cell's whole width, so that each top plate reaches both side edges.
+    Paint $top 0 $join_top $width [expr {$join_top + $join_w}]
     if {$two} {
-        Paint $top 0 $join_bottom [dict get $reach 2] [expr {$join_bottom + $join_w}]
+        Paint $top 0 $join_bottom $width [expr {$join_bottom + $join_w}]
     }
 
     # PORTS
     # The top plates first, as LVS wants a MIM: top (or top1 and top2) on the join buses and
-    # bottom on the metal3 at the cell's left edge, all at that edge.
+    # bottom on the metal3, each labelled at both side edges, so that a router can take the
+    # end that faces the channel.
     set port_length [U 0.5]
     set ports {}
+    set right [expr {$width - $port_length}]
     if {$two} {
-        lappend ports [Port top1 1 $top 0 $join_top $port_length [expr {$join_top + $join_w}]]
-        lappend ports [Port top2 2 $top 0 $join_bottom $port_length [expr {$join_bottom + $join_w}]]
+        set tops [list top1 $join_top top2 $join_bottom]
     } else {
-        lappend ports [Port top 1 $top 0 $join_top $port_length [expr {$join_top + $join_w}]]
+        set tops [list top $join_top]
     }
-    lappend ports [Port bottom [expr {[llength $ports] + 1}] $bottom 0 $y0 $port_length [expr {$y0 + $port_length}]]
+    set i 0
+    foreach {net y} $tops {
+        incr i
+        foreach x0 [list 0 $right] {
+            lappend ports [Port $net $i $top $x0 $y [expr {$x0 + $port_length}] [expr {$y + $join_w}]]
+        }
+    }
+    incr i
+    foreach x0 [list 0 $right] {
+        lappend ports [Port bottom $i $bottom $x0 $y0 [expr {$x0 + $port_length}] [expr {$y0 + $port_length}]]
+    }
 
     Property FIXED_BBOX "0 0 $width $height"
     Property ft_ports $ports

@@ -187,19 +187,27 @@ proc ft::DrawMirror {kit family tap tiling dummies} {
     set yc [expr {$strip_y + $strip_height / 2}]
 
     # PORTS
-    # Every port is at the left edge. A strap's resistance from that edge to a unit grows with
-    # the unit's x, so its mean over a device's fingers is set by the device's centroid, which
-    # is the same for every device.
+    # Every port is labelled at both ends of its strap (b on both ends of the strip's bridge),
+    # so that a router can take the end that faces the port's partner. A strap's resistance
+    # from one end to a unit grows with the unit's distance, so its mean over a device's fingers
+    # is set by the device's centroid, which is the same for every device.
     set port_length [U 0.5]
     set i 0
     set ports {}
     foreach net [list g s b {*}[lrange $nets 1 end]] {
+        incr i
         if {$net eq "b"} {
-            lappend ports [Port b [incr i] $bridge_layer 0 [expr {$yc - $bridge_half}] $port_length [expr {$yc + $bridge_half}]]
-            continue
+            set layer $bridge_layer
+            set y0 [expr {$yc - $bridge_half}]
+            set y1 [expr {$yc + $bridge_half}]
+        } else {
+            set layer $strap_layer
+            set y0 [expr {[dict get $strap_y $net] - $strap_half}]
+            set y1 [expr {[dict get $strap_y $net] + $strap_half}]
         }
-        set y [dict get $strap_y $net]
-        lappend ports [Port $net [incr i] $strap_layer 0 [expr {$y - $strap_half}] $port_length [expr {$y + $strap_half}]]
+        foreach x0 [list 0 [expr {$width - $port_length}]] {
+            lappend ports [Port $net $i $layer $x0 $y0 [expr {$x0 + $port_length}] $y1]
+        }
     }
 
     Property FIXED_BBOX "0 0 $width $height"

@@ -218,25 +218,20 @@ proc ft::DrawPair {kit family tap rows dummies} {
     }
 
     # PORTS
-    # The pair is close to symmetric under a half turn that swaps A and B, so da and ga sit at
-    # the left edge on their top straps and db and gb at the right edge on their bottom straps,
-    # where the half turn puts them. The common source s is on the left with da; b is on the
-    # first strip.
+    # The pair is close to symmetric under a half turn that swaps A and B, so da, ga and s sit
+    # on their top straps and db and gb on their bottom straps, where the half turn puts them.
+    # Each is labelled at both ends of its strap, so that a router can take the end that faces
+    # the port's partner. b is on the first strip.
     set port_length [U 0.5]
     set i 0
     set ports {}
     foreach net {da db ga gb s} {
         set ys [lsort -integer [dict get $straps $net]]
-        if {$net in {db gb}} {
-            set yc [lindex $ys 0]
-            set x0 [expr {$width - $port_length}]
-            set x1 $width
-        } else {
-            set yc [lindex $ys end]
-            set x0 0
-            set x1 $port_length
+        set yc [expr {$net in {db gb} ? [lindex $ys 0] : [lindex $ys end]}]
+        incr i
+        foreach x0 [list 0 [expr {$width - $port_length}]] {
+            lappend ports [Port $net $i $strap_layer $x0 [expr {$yc - $strap_half}] [expr {$x0 + $port_length}] [expr {$yc + $strap_half}]]
         }
-        lappend ports [Port $net [incr i] $strap_layer $x0 [expr {$yc - $strap_half}] $x1 [expr {$yc + $strap_half}]]
     }
     set ys [lindex $strips 0]
     lappend ports [Port b [incr i] [dict get $strip metal] $strip_x0 $ys [expr {$strip_x0 + $strip_pitch}] [expr {$ys + $strip_height}]]

@@ -120,7 +120,10 @@ proc ft::DrawResArray {kit family segments join dummies} {
         foreach i [concat $tied [dict get $strap_heads $net]] {
             Via $landing [expr {$i * $pitch + ($head_x0 + $head_x1) / 2}] $yc
         }
-        if {$net eq "p"} {
+        # In parallel p and m have rows of their own, and each strap runs the whole width.
+        if {$join eq "parallel"} {
+            Paint $strap 0 $y0 $width $y1
+        } elseif {$net eq "p"} {
             Paint $strap 0 $y0 [expr {[lindex [dict get $strap_heads p] end] * $pitch + $head_x1}] $y1
         } else {
             Paint $strap [expr {[lindex [dict get $strap_heads m] 0] * $pitch + $head_x0}] $y0 $width $y1
@@ -129,11 +132,23 @@ proc ft::DrawResArray {kit family segments join dummies} {
     }
 
     # PORTS
+    # In parallel each port is labelled at both ends of its strap, so that a router can take
+    # the end that faces the port's partner. In series p is at the left and m at the right,
+    # the two ends of the chain, and with an even count both straps share the p row.
     set port_length [U 0.5]
-    lassign [dict get $spans p] y0 y1
-    set ports [list [Port p 1 $strap 0 $y0 $port_length $y1]]
-    lassign [dict get $spans m] y0 y1
-    lappend ports [Port m 2 $strap [expr {$width - $port_length}] $y0 $width $y1]
+    set right [expr {$width - $port_length}]
+    set ports {}
+    foreach net {p m} i {1 2} {
+        lassign [dict get $spans $net] y0 y1
+        if {$join eq "parallel"} {
+            set ends [list 0 $right]
+        } else {
+            set ends [expr {$net eq "p" ? 0 : $right}]
+        }
+        foreach x0 $ends {
+            lappend ports [Port $net $i $strap $x0 $y0 [expr {$x0 + $port_length}] $y1]
+        }
+    }
 
     Property FIXED_BBOX "0 $box_y0 $width $box_y1"
     Property ft_ports $ports
