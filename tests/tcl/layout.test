@@ -267,18 +267,20 @@ proc half_turn {box rect} {
     list [expr {$bx0 + $bx1 - $x1}] [expr {$by0 + $by1 - $y1}] [expr {$bx0 + $bx1 - $x0}] [expr {$by0 + $by1 - $y0}]
 }
 
-test layout.ports.turn {da and ga on the left edge, db and gb on the right, where a half turn of the box puts them} -setup {
+test layout.ports.turn {da, ga and s at both ends of their top straps, db and gb at both ends of their bottom straps, where a half turn of the box puts da and ga} -setup {
     ft::pair turn_abba -dev nfet_g5v0d10v5 -w 6 -l 1 -fingers 8 -pattern ABBA/BAAB -dummies 2
     load turn_abba
     set box [property FIXED_BBOX]
     set ports {}
     foreach p [property ft_ports] {
-        dict set ports [lindex $p 0] [lmap v [lrange $p 3 6] {ft::U $v}]
+        dict lappend ports [lindex $p 0] [lmap v [lrange $p 3 6] {ft::U $v}]
     }
 } -body {
-    list [lindex [dict get $ports da] 0] [lindex [dict get $ports ga] 0] \
-         [expr {[lindex [dict get $ports db] 2] == [lindex $box 2]}] \
-         [expr {[lindex [dict get $ports gb] 2] == [lindex $box 2]}] \
-         [expr {[half_turn $box [dict get $ports da]] eq [dict get $ports db]}] \
-         [expr {[half_turn $box [dict get $ports ga]] eq [dict get $ports gb]}]
-} -result {0 0 1 1 1 1}
+    set turned [list apply {{box rects} {lsort [lmap r $rects {half_turn $box $r}]}}]
+    list [expr {[lsort -integer -unique [lmap r [dict get $ports da] {lindex $r 0}]] eq [list 0 [expr {[lindex $box 2] - [ft::U 0.5]}]]}] \
+         [expr {[lindex [dict get $ports db] 1 2] == [lindex $box 2]}] \
+         [expr {[lindex [dict get $ports gb] 1 2] == [lindex $box 2]}] \
+         [expr {[{*}$turned $box [dict get $ports da]] eq [lsort [dict get $ports db]]}] \
+         [expr {[{*}$turned $box [dict get $ports ga]] eq [lsort [dict get $ports gb]]}] \
+         [llength [dict get $ports s]]
+} -result {1 1 1 1 1 2}

@@ -293,7 +293,7 @@ test mirror.leaves {1:1:2 with one dummy a side: 16 fingers, 2 dummies, one end,
     drop leaves_ld
 } -result {16 2 1 94}
 
-test mirror.ports {the terminals are ports on metal in the order g s b d1 d2 d3, each at the left edge} -setup {
+test mirror.ports {the terminals are ports on metal in the order g s b d1 d2 d3, each labelled at both side edges} -setup {
     ft::kit sky130A
     home ports_home
     ft::mirror ports_ld -dev pfet_g5v0d10v5 -w 4 -l 2 -ratio 1:1:2
@@ -301,13 +301,21 @@ test mirror.ports {the terminals are ports on metal in the order g s b d1 d2 d3,
     load ports_ld
     set names {}
     for {set i 1} {$i <= 6} {incr i} { lappend names [port $i name] }
-    set edges [lsort -unique [lmap p [property ft_ports] {lindex $p 3}]]
+    set ends {}
+    foreach p [property ft_ports] {
+        dict lappend ends [lindex $p 0] [list [lindex $p 3] [lindex $p 5]]
+    }
+    set right [tcl::mathfunc::max {*}[lmap p [property ft_ports] {lindex $p 5}]]
     set layers [lsort -unique [lmap p [property ft_ports] {lindex $p 2}]]
     load ports_home
-    list $names $edges $layers
+    # each name twice: from x 0, and up to the right edge
+    set both [lsort -unique [lmap {name e} $ends {
+        expr {[llength $e] == 2 && [lindex $e 0 0] == 0 && [lindex $e 1 1] == $right}
+    }]]
+    list $names $both [dict keys $ends] $layers
 } -cleanup {
     drop ports_ld
-} -result {{g s b d1 d2 d3} 0.000 metal2}
+} -result {{g s b d1 d2 d3} 1 {g s b d1 d2 d3} metal2}
 
 test mirror.single {-ratio 6 is one device of 12 fingers with the terminals g s b d1} -setup {
     ft::kit sky130A
@@ -315,7 +323,7 @@ test mirror.single {-ratio 6 is one device of 12 fingers with the terminals g s 
     ft::mirror single_ld -dev pfet_g5v0d10v5 -w 2 -l 2 -ratio 6
 } -body {
     load single_ld
-    set names [lmap p [property ft_ports] {lindex $p 0}]
+    set names [dict keys [dict create {*}[concat {*}[lmap p [property ft_ports] {list [lindex $p 0] 1}]]]]
     set fingers [property ft_fingers]
     load single_home
     list $names $fingers
