@@ -104,9 +104,10 @@ once instead of tiling for minutes.
   straps of all rows: s, da, ga on the left and s, db, gb on the right. Every crossing of a stub
   or a spine with its strap is a via1 of two cuts. Each tap strip is tied to both side edges of
   the cell by a metal2 bridge over the spines and by local interconnect under them. Ports, in
-  this order: da db ga gb s b. da, ga and s are on metal2 at the cell's left edge on their top
-  straps, db and gb at the right edge on their bottom straps, and b is on the first strip's
-  metal1. The section on ties, vias and ports below gives the reasons.
+  this order: da db ga gb s b. da, ga and s are on metal2 at both ends of their top straps, db
+  and gb at both ends of their bottom straps, and b is on the first strip's metal1. The two
+  labels of a port are one port of Magic (one index), so that a router can take the end that
+  faces the port's partner. The section on ties, vias and ports below gives the reasons.
 - **Properties.** ft_kind pair, ft_pattern, ft_dummies, ft_fingers, ft_split 0, ft_dev, ft_w,
   ft_l; FIXED_BBOX is the abutment box; ft_ports and ft_ties (strip bands, um) are for
   ft::guardring.
@@ -210,11 +211,15 @@ with a single-unit device, the amplifier's 1:8 among them. The tail's row is 57.
 
 ### Ports
 
-Ports, in this order: g s b d1 ... dk. Each is a 0.5 um patch on metal2 at the left edge, g, s
-and each drain on its own strap and b on the strip's bridge. A strap is uniform along the row,
-so its resistance from the left edge to a unit grows linearly with the unit's x. The mean over a
-device's fingers is therefore the resistance to the device's centroid, which is the same for
-every device. This is an argument from the geometry. We have not measured the mirror's
+Ports, in this order: g s b d1 ... dk. Each is labelled twice, a 0.5 um patch on metal2 at both
+side edges (one port of Magic, one index), g, s and each drain on its own strap and b on the
+strip's bridges. A router takes the end that faces the port's partner. A strap is uniform along
+the row, so its resistance from one end to a unit grows linearly with the unit's distance. The
+mean over a device's fingers is therefore the resistance to the device's centroid, which is the
+same for every device. That holds for the source strap's voltage drop only to first order: the
+drop under the current of every unit grows with the square of the distance, and its mean over a
+device is set by the spread of its units as well (doc/study_sizing.md, "Single devices of any
+finger count", gives a case where it fails the ratio row). This is an argument from the geometry. We have not measured the mirror's
 resistances from port to finger, because designs/gallery/port_res.py reads pairs only.
 
 ### Properties
@@ -423,8 +428,9 @@ one top plate bus (see below).
   joins lie in the gaps and outside the grid, and the test caparray.cross.none reads every metal4
   shape over a plate back to that plate's own contact.
 - Ports, in this order: top (or top1 and top2) and bottom, the top plates first as LVS wants a
-  MIM. Each is a 0.5 um patch at the cell's left edge, top and top1 on the upper join, top2 on
-  the lower join and bottom on the metal3 at the grid's lower left corner.
+  MIM. Each is a 0.5 um patch at both side edges of the cell (one port of Magic), top and top1
+  on the upper join, top2 on the lower join and bottom on the metal3 at the grid's lower
+  corners. The joins run the cell's whole width for that.
 - The cell's lower left corner is its origin. cc4's box is 22.0 x 23.3 um.
 
 ### The ratio after extraction
@@ -525,8 +531,10 @@ enough that the implants which Magic's GDS grows around each of them merge.
   arrays. A dummy's heads are one net in its leaf, so it is a shorted device, which LVS drops,
   and no net of the cell floats (with floating dummies signoff's operating point needed
   ngspice's transient fallback).
-- Ports, in this order: p and m, metal2 patches of 0.5 um, p at the left edge on its strap and m
-  at the right edge on its own.
+- Ports, in this order: p and m, metal2 patches of 0.5 um. In parallel each strap runs the whole
+  width and each port is labelled at both ends of it. In series p is at the left edge on its
+  strap and m at the right edge on its own, the two ends of the chain (with an even count both
+  straps lie on the row of p heads, so neither can run the whole width).
 - The bodies sit on the substrate, which the array does not tap. Its schematic names that node
   sub.
 
@@ -1288,7 +1296,9 @@ The two-row pair is symmetric under a half turn that swaps A and B. The spines s
 left go onto s, db, gb on the right, the top row's straps onto the bottom row's, and the flipped
 bottom row onto the upright top row. So da and ga are placed at the left edge on their top
 straps and db and gb at the right edge on their bottom straps, where the half turn takes them.
-The common source s stays at the left edge on its top strap. It carries the current of both
+Since the ports are labelled at both ends, da, ga and s are at the right edge as well and db and
+gb at the left, and the half turn still takes each end of da to an end of db. The figures below
+were measured with the left labels alone. The common source s stays on its top strap. It carries the current of both
 devices, and the only point that the half turn keeps is the middle of the strip band, which is
 b's, so no single s port on an edge is balanced in the same way. For pattern shapes other than
 two rows the same edges and straps are used, without that symmetry.
