@@ -145,7 +145,8 @@ set units {
 # (m_head), both over head_x. The tiler joins heads on metal1 and takes them to the metal2
 # straps on via1 arrays of head_cuts cuts (across, along).
 # The drawn body of res_xhigh_po_w1 is 0.665 um long, which Magic extracts as l = 0.825 um
-# (l + 0.16), so that two segments in parallel give the amplifier's Rz.
+# (l + 0.16), so that two segments in parallel give the amplifier's Rz. length is that L, as a
+# schematic writes the segment, which ft::route compares with the netlist.
 set resistors {
     res_xhigh_po {model sky130_fd_pr__res_xhigh_po stem res_xhigh_po}
 }
@@ -155,6 +156,7 @@ set segments {
         body_layer xpolyres contact_layer xpolycontact
         p_head {0.2 2.36} m_head {3.025 5.185} head_x {0.2 1.2}
         head_cuts {2 6}
+        length 0.825
     }
 }
 

@@ -363,7 +363,7 @@ proc ft::help {} {
             ft::guardring $ring_options ft::caparray $caparray_options ft::resarray $resarray_options] {
         lappend parts [Usage $command $table]
     }
-    lappend parts [PlaceUsage] [CheckUsage] [WriteUsage] "usage: ft::help"
+    lappend parts [PlaceUsage] [RouteUsage] [CheckUsage] [WriteUsage] [ConfigUsage] "usage: ft::help"
     return [join $parts \n\n]
 }
 

@@ -5,9 +5,9 @@ namespace eval ft {
     variable kit {}
     # Leaves that passed their check in this process: name -> {file kind box}, box in internal units.
     variable checked {}
-    # Every public command but help, which Magic has in the global namespace already, so that
-    # `namespace import ft::*` works; ft::help is called by its full name.
-    namespace export kit pair mirror guardring caparray resarray check place write
+    # Every public command but help and route, which Magic has in the global namespace already,
+    # so that `namespace import ft::*` works; ft::help and ft::route are called by their full names.
+    namespace export kit pair mirror guardring caparray resarray check place write config
 
     # KIT RECORD SCHEMA
     # Every variable of kit.tcl and every key of its records, with what its value must be:
@@ -49,7 +49,7 @@ namespace eval ft {
         resistors {model word stem word}
         segments {
             pitch length ybox span body_layer word contact_layer word
-            p_head span m_head span head_x span head_cuts {wholes 2}
+            p_head span m_head span head_x span head_cuts {wholes 2} length length
         }
         place {grid length spacing length gap length channel length}
     }
