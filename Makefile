@@ -60,6 +60,8 @@ check-layout:
 # The schematic's netlist of amp_fc2. xschem writes the top level as a subcircuit named after
 # the schematic's file (amp_fc2_<short>), which is renamed to the cell, amp_fc2. xschem exits 0
 # when a symbol is missing and marks the instance in the netlist, so that mark fails the rule.
+# xschem's own file is removed at the end: ft::route searches this folder for the one
+# subcircuit that covers a placement, and would find two.
 SCHEMATIC := designs/amp_fc2/xschem/amp_fc2_$(SHORT).sch
 NETLIST := build/$(KIT)/netlist/amp_fc2.spice
 XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
@@ -84,6 +86,7 @@ $(NETLIST): $(wildcard $(SCHEMATIC))
 	@! grep -n 'IS MISSING' $(@D)/amp_fc2_$(SHORT).spice || { echo "make netlist: a symbol of" \
 		"$(SCHEMATIC) is missing" >&2; exit 1; }
 	sed 's/^\.subckt amp_fc2_$(SHORT) /.subckt amp_fc2 /' $(@D)/amp_fc2_$(SHORT).spice >$@.tmp
+	rm $(@D)/amp_fc2_$(SHORT).spice
 	mv $@.tmp $@
 
 # One magic process per suite, so that each kit loads in a fresh process.
