@@ -673,22 +673,24 @@ test place.user.lines {the README's block holds the user's nine lines, from pack
     list [llength $lines] [lindex $lines 0] [lindex $lines 7] [lindex $lines end]
 } -result {9 {package require fathomtile} {ft::place {inp ld cc rz}; ft::route; ft::check amp_fc2} {ft::write amp_fc2 -gds -lef -spice}}
 
-test place.user.stop {the user's lines fail nowhere but at ft::route: they run whole, or stop there with Tcl's invalid command name} -setup {
+test place.user.stop {the user's lines fail nowhere but at ft::route: they run whole, or stop there with an error of ft::route} -setup {
     set dir [file join [tcltest::temporaryDirectory] user_stop]
     file delete -force $dir
     file mkdir $dir
+    file copy [file join $root tests cases route_user.spice] [file join $dir amp_fc2.spice]
 } -body {
     set out [run_user $dir]
     expr {"whole" in $out || ([lsearch -exact $out "stop ft::place {inp ld cc rz}; ft::route; ft::check amp_fc2"] >= 0
-                              && [lsearch -exact $out {error invalid command name "ft::route"}] >= 0)}
+                              && [lsearch -glob $out {error ft::route: *}] >= 0)}
 } -cleanup {
     file delete -force $dir
 } -result 1
 
-test place.user.whole {the user's nine lines run whole on sky130A: ft::check passes and ft::write leaves the GDS, LEF and netlist} -setup {
+test place.user.whole {the user's nine lines run whole on sky130A, with the project's netlist of them in their folder: ft::check passes and ft::write leaves the GDS, LEF and netlist} -setup {
     set dir [file join [tcltest::temporaryDirectory] user_whole]
     file delete -force $dir
     file mkdir $dir
+    file copy [file join $root tests cases route_user.spice] [file join $dir amp_fc2.spice]
 } -body {
     set out [run_user $dir]
     list [expr {"whole" in $out}] [expr {"ft::check amp_fc2: PASS" in $out}] \
