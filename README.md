@@ -9,7 +9,8 @@ What is built now, on sky130A:
   `ft::resarray`, which check the kit record and every leaf before they draw and read their
   options strictly, and `ft::check`, which reads a finished layout back (centroids, dummies,
   ring closure, ring and strip ties; `make check-layout KIT=sky130A CELL=pair_abba`),
-  `ft::place`, which places primitives in rows on the routing grid, and `ft::write`, which
+  `ft::place`, which places primitives in rows on the routing grid, the first step of
+  `ft::route`, which binds a placement to its schematic netlist, and `ft::write`, which
   writes a cell's .mag tree, GDS, LEF and extracted netlist (doc/tiler.md);
 - hand-drawn leaves for nfet_g5v0d10v5 (W 6 um, L 0.5, 1, 2 and 4 um), pfet_g5v0d10v5 (W 1 um,
   L 2 um, and W 6 um, L 1 and 4 um),
@@ -61,8 +62,11 @@ the project builds, and it is not part of this repository. Only a run whose last
     ft::place {inp ld cc rz}; ft::route; ft::check amp_fc2
     ft::write amp_fc2 -gds -lef -spice
 
-The package finds `kits/` beside itself. The tiler's manual is `doc/tiler.md`. `ft::route` is not
-written yet, so today these lines stop there with Tcl's `invalid command name "ft::route"`.
+The package finds `kits/` beside itself. The tiler's manual is `doc/tiler.md`. `ft::route` binds
+the placement to the subcircuit of its schematic netlist that it finds on `ft::config
+netlist_path` (the current folder and `build/<kit>/netlist`), but its wiring is not built yet, so
+today these lines stop there with an error that says so. `tests/cases/route_user.spice` is a
+netlist of these lines.
 
 ## Saving and writing a layout
 
@@ -93,7 +97,7 @@ Nothing under build/ is committed.
 ## Layout of the repository
 
     tcl/fathomtile/     the package: kit.tcl, build.tcl, tile.tcl, pair.tcl, mirror.tcl, ring.tcl,
-                        caparray.tcl, resarray.tcl, place.tcl, check.tcl, write.tcl
+                        caparray.tcl, resarray.tcl, place.tcl, route.tcl, check.tcl, write.tcl
     kits/<kit>/         kit.tcl (data only) and leaf/*.mag, the hand-drawn leaves
     designs/gallery/    the example primitives built alone, their schematics and bench, and
                         port_res.py (resistance from a pair's ports to its fingers, after extraction)

@@ -1,7 +1,7 @@
-# The tiler: ft::kit, ft::pair, ft::mirror, ft::guardring, ft::caparray, ft::resarray, ft::place, ft::check, ft::write
+# The tiler: ft::kit, ft::pair, ft::mirror, ft::guardring, ft::caparray, ft::resarray, ft::place, ft::route, ft::check, ft::write
 
-What the package does now, on sky130A. ft::route is not written yet and stands as the row
-`unbuilt/tiler:route` in signoff/pending.
+What the package does now, on sky130A. ft::route binds a placement to its netlist, and its
+wiring is not built yet, so it stands as the row `unbuilt/tiler:route` in signoff/pending.
 
 ## ft::kit NAME
 
@@ -28,7 +28,7 @@ loaded. A failure is an error that names kit.tcl, the record and the key (for in
 | route | strap, spine, via, via_size, tie, spine_w, spine_space, spine_gap, edge, stub, via_pitch, via_surround, strap_pitch, stub_w, row_margin |
 | each cap unit (units) | model, pitch, plate, plate_layer, contact_layer, tie_layer, bottom, top, strip_y, strip_w, strip_inset, bus_w, join_w, space, edge |
 | each resistor (resistors) | model, stem |
-| each segment family (segments) | pitch, ybox, body_layer, contact_layer, p_head, m_head, head_x, head_cuts |
+| each segment family (segments) | pitch, ybox, body_layer, contact_layer, p_head, m_head, head_x, head_cuts, length |
 | place | grid, spacing, gap, channel (gap and channel at least spacing) |
 
 well_layer and well are the only keys that a record may leave out (psub and the nfet families
@@ -509,7 +509,8 @@ takes 34 segments in series.
 | res_xhigh_po_w1_seg_dummy | 1.4 x 5.4 | the same, its two heads joined on metal1 over the body |
 
 Magic extracts the body as `sky130_fd_pr__res_xhigh_po w=1 l=0.825`, the drawn length and
-0.16 um. Segments stand 0.4 um apart (poly.2 asks 0.21 um between precision resistors), close
+0.16 um. The kit record gives that L as the family's length, which ft::route compares with the
+schematic's segments. Segments stand 0.4 um apart (poly.2 asks 0.21 um between precision resistors), close
 enough that the implants which Magic's GDS grows around each of them merge.
 
 ### Joins, straps and ports
@@ -733,6 +734,175 @@ were. The edit cell found is given back.
 | a -cell name in memory, the name of a leaf or of a scratch cell, or no cell name | names it |
 | a second unnamed placement | asks to name the first by ft::write, or to give -cell |
 | a kit without a place record | names its kit.tcl |
+| an unknown option, a missing or repeated option or value | names the option |
+
+## ft::route ?-netlist FILE? ?-cell NAME?
+
+    ft::route
+    ft::route -netlist build/sky130A/netlist/amp_fc2.spice -cell amp_fc2
+
+ft::route connects the nets of a placement as its schematic netlist gives them. Its first step
+binds every placed primitive to the devices of one subcircuit of the netlist. Only a binding
+without a single difference goes on to the wiring, so that a netlist that does not fit the
+placement leaves it as it was. The wiring is not built yet. A binding that succeeds ends in an
+error that says so and names the bound primitives, and the row `unbuilt/tiler:route` of
+signoff/pending stands.
+
+| option | default | allowed | meaning |
+|---|---|---|---|
+| -netlist | none | a readable SPICE file | the schematic netlist; without it, the one subcircuit on netlist_path that covers the placement |
+| -cell | none | a placement in memory | the placement to route; needed only when more than one is in memory |
+
+The options are declared in `route_options` of tcl/fathomtile/route.tcl and read as the
+primitives' options are. A placement is a cell that carries ft_blocks, as ft::place writes it.
+Without -cell, ft::route takes the one placement in memory, named or not. ft::route is not
+exported, because Magic has a global `route` command that `namespace import ft::*` must keep.
+
+### ft::config KEY ?VALUE?
+
+A small store of settings. `ft::config KEY` answers the value of KEY, and `ft::config KEY VALUE`
+sets it and answers it. An unknown key or a bad value is an error that keeps the value.
+
+| key | default | allowed | meaning |
+|---|---|---|---|
+| netlist_path | `. build/<kit>/netlist` | a Tcl list of one folder or more | folders that ft::route searches for the netlist, relative to the current folder; `<kit>` stands for the current kit's name |
+
+`make netlist KIT=sky130A` writes the amplifier's netlist to build/sky130A/netlist/amp_fc2.spice,
+so from the project's root the default path finds it. The Makefile deletes xschem's own file
+(amp_fc2_sky130.spice) there, which holds the same devices under another subcircuit name and
+would make the search find two.
+
+### The netlist
+
+The reader takes SPICE as xschem writes it and as ngspice reads it. Names and parameters are
+compared without case, and messages give them as the file writes them.
+
+| input | read as |
+|---|---|
+| a line that starts with `*`, an empty line | nothing |
+| a line that starts with `+` | the end of the line before |
+| text after `;`, or after a blank and `$` | a comment |
+| `.subckt NAME PORTS`, `.ends` | a subcircuit and its ports, up to a word with `=` or `params:` |
+| `.control` ... `.endc` | nothing (ngspice's commands) |
+| `.end` | the end of the file |
+| any other command (`.param`, `.include`, `.lib`, `.model`) | nothing; an included file is not read |
+| `X... NODES SUBCKT key=value ...` | a device of the model SUBCKT (every device of a kit, as xschem writes it) |
+| `M... D G S B MODEL ...` | a MOS |
+| `C... N1 N2 VALUE\|MODEL ...`, `R...` | a capacitor or a resistor; its model is the first word after the nodes that is no number |
+| any other letter | a device with no model |
+
+W and L are read in um, as the kits' models take them. A value with a scale factor or below
+0.001 (`6u`, `6e-06`) is read in metres and converted. nf and the multiplier (m, mult or MF,
+which must agree where more than one is given) must be whole. Instances outside a subcircuit
+are read, so that a garbled one fails, and then left. Each error below names the file and the
+line.
+
+| garbled input | error |
+|---|---|
+| a quote or brace that is not closed | says so |
+| a `+` line before any other | says so |
+| `.ends` without `.subckt`, `.subckt` without `.ends` or without a name, a `.subckt` inside another | says which |
+| a subcircuit defined twice, two instances of one name in a subcircuit | names both lines |
+| a line that starts with neither a letter nor `.`, `*` or `+` | quotes the line |
+| an X line without a node or a model, an M line with fewer than four nodes, a C or R line without two nodes and a value | names the instance |
+| a word without `=` after the parameters, a parameter name that is no name | quotes the word |
+
+### Binding
+
+A device's base name is its name without the bus index (`[31]`) and without its SPICE letter.
+xschem writes every device of a kit as a subcircuit call, X followed by the schematic's own
+instance name, and that name starts with a SPICE letter of its own (`XMinp_a`). The schematic of
+amp_fc2 names its arrays `Cc` and `Rz` after the primitives cc and rz, though, so an X device has
+two base names, the name after the X and that name without its first letter. A device belongs to
+the longest placed primitive name that equals one of its base names, or is followed in it by
+`_`.
+
+| device | base names | placed | binds to |
+|---|---|---|---|
+| `XMinp_a[31]` | minp_a, inp_a | inp | inp |
+| `XCc[46]` | cc, c | cc | cc |
+| `XRz[1]` | rz, z | rz | rz |
+| `XMld_out[3]` | mld_out, ld_out | ld, ld_out | ld_out |
+| `XMld_out[3]` | mld_out, ld_out | ld | ld |
+| `XMncas_a[2]` | mncas_a, ncas_a | ncas_a, ncas_b | ncas_a |
+| `XMldx` | mldx, ldx | ld | nothing |
+| `Ccc[1]` | cc | cc | cc |
+
+The instances of one name without its bus index make one netlist device, in the order of their
+first line. Each primitive's layout devices are then matched with its netlist devices.
+
+| primitive | layout devices | matched by | compared |
+|---|---|---|---|
+| pair | A, B | netlist order (the first device is A) | kind, fingers (nf x m summed), finger width (W / nf), L |
+| mirror (a single device too) | d1 ... dk, Ri x W wide | width, equal widths in netlist order | kind, width (W x m summed), L |
+| caparray | top (or top1, top2 of a ratio) | units, equal counts in netlist order | kind, units (m summed), W and L against the unit's plate |
+| resarray | one resistor | every device bound to it is a segment | kind, segments, W, L against the kit's segment length, the join |
+
+The kind is the kit's name of the device's model (nfet_g5v0d10v5 for sky130_fd_pr__nfet_g5v0d10v5).
+A resistor's segments are in parallel when every one joins the same two nets, and in series when
+they form one chain. An array of one segment is joined either way. The instances of a MOS or a
+capacitor must share their nodes. Every difference is gathered, and one error names each
+primitive that differs with both sides, then the devices that bind to no placed primitive.
+
+Each matched device then gives its nets to the primitive's terminals. A terminal that would take
+two nets, and an inner net of a resistor chain that anything else reaches, are differences too.
+Once nothing differs, every port of the subcircuit must be the net of a terminal.
+
+| primitive | terminals from the netlist |
+|---|---|
+| pair | da, ga (A's drain and gate), db, gb (B's), s and b (the sources and bodies of both) |
+| mirror | di (the drain of device i), g, s and b (shared by all devices) |
+| caparray | top (the first node), bottom (the second) |
+| resarray | p and m, the ends of the chain, p the end that the netlist names first |
+
+The binding is a dict (`ft::RouteBinding KIT TOP FILE`) of the file, the subcircuit, its ports,
+each primitive's devices with their instances and its terminals' nets, and each net's terminals.
+The wiring will start from it.
+
+### The search
+
+Without -netlist, ft::route reads every file `*.spice`, `*.sp`, `*.cir` and `*.spi` in the
+folders of netlist_path (a folder that does not exist is passed over) and takes the one
+subcircuit that covers the placement, that is, to whose devices every placed primitive binds at
+least one. A subcircuit may hold more devices, and the binding then names them. No covering
+subcircuit is an error that lists the folders searched and every subcircuit found with the
+primitives that it lacks. Two are an error that lists both and asks for -netlist. A file given
+with -netlist must hold exactly one covering subcircuit. A garbled file on the path stops the
+search with its file and line.
+
+### The user's lines
+
+tests/cases/route_user.spice is a netlist of the user's nine lines: the pair inp loaded by the
+mirror ld (1:1:2 of W 4, L 2), and Rz (6 segments in series) and Cc (4 units) in series from the
+first stage's output to the output. With it in the current folder the lines bind and stop at
+the wiring. Against the amplifier's netlist they fail at ft::route, naming inp, ld, cc and rz
+(commit 884f414, magic 8.3.629, 2026-12-22; the list of unbound devices is cut short here):
+
+    ft::route: the placement ft_placed does not match subcircuit amp_fc2 of build/sky130A/netlist/amp_fc2.spice, so nothing is routed:
+      inp (pair): the layout has A (nfet_g5v0d10v5, 8 fingers of W 6 um, L 1 um), B (nfet_g5v0d10v5, 8 fingers of W 6 um, L 1 um); the netlist has XMinp_a (nfet_g5v0d10v5, 32 fingers of W 6 um, L 1 um), XMinp_b (nfet_g5v0d10v5, 32 fingers of W 6 um, L 1 um)
+      ld (mirror): the layout has d1 (pfet_g5v0d10v5, W 4 um, L 2 um), d2 (pfet_g5v0d10v5, W 4 um, L 2 um), d3 (pfet_g5v0d10v5, W 8 um, L 2 um); the netlist has XMld_out (pfet_g5v0d10v5, W 240 um, L 1 um), XMld_ref (pfet_g5v0d10v5, W 24 um, L 1 um), XMld_level (pfet_g5v0d10v5, W 36 um, L 1 um), XMld_replica (pfet_g5v0d10v5, W 24 um, L 1 um)
+      cc (caparray): the layout has top (cap_mim_m3_1, 4 units of W 9.64 um, L 9.64 um); the netlist has XCc (cap_mim_m3_1, 47 units of W 9.64 um, L 9.64 um)
+      rz (resarray): the layout has rz (res_xhigh_po, 6 segments of W 1 um, L 0.825 um, in series); the netlist has XRz (res_xhigh_po, 2 segments of W 1 um, L 0.825 um, in parallel)
+      devices of the netlist that bind to no placed primitive: XMfold_ref (16 instances), XMfold_a (32 instances), ...
+
+All 17 primitives of sizes_sky130.json, placed in one row, bind to the amplifier's netlist: all
+399 instances, each primitive's devices in the order of its call, ld and ld_out apart. The
+binding took 125 ms, 70 ms of it reading the netlist (the same commit and day).
+
+### Bad input
+
+Every error leaves the cells in memory and the placement as they were.
+
+| input | error |
+|---|---|
+| a call before ft::kit | asks for ft::kit |
+| no placement in memory (ft::route before ft::place) | asks for ft::place |
+| two placements and no -cell | names both |
+| -cell naming no cell, or a cell without ft_blocks | names it |
+| a placed primitive without a property that binding reads, or whose kit entry is gone | names the primitive and the property or entry |
+| a netlist that cannot be read or is garbled | names the file (and the line) |
+| no subcircuit, or two, covering the placement | lists what was found |
+| a primitive whose devices differ, devices of no placed primitive, a terminal with two nets, a port that no terminal reaches | lists every one |
 | an unknown option, a missing or repeated option or value | names the option |
 
 ## ft::check CELL ?-tol um? ?-strict?
