@@ -136,6 +136,7 @@ set units {
         bottom metal3 top metal4
         strip_y 5.5 strip_w 0.37 strip_inset 0.735
         bus_w 0.5 join_w 1.0 space 0.3 edge 0.7
+        keepout 0.66
     }
 }
 
@@ -169,6 +170,30 @@ dict set place grid 0.6      ;# routing grid, um: the track pitch of metal3 and 
 dict set place spacing 2.0   ;# least distance between two blocks, um: two HV n-wells (nwell.8)
 dict set place gap 3.0       ;# column gap between the blocks of a row, um
 dict set place channel 6.0   ;# routing channel between rows, um
+
+# Wiring of ft::route: horizontal trunks in the channels and stubs from the ports on metal3,
+# vertical branches over the blocks and risers beside them on metal4. A unit's keepout (units
+# record above) is the least distance from a MIM array's box to unrelated metal3: capm.11 asks
+# 1.34 um from the plate, which lies 0.68 um inside the unit's box.
+# A via pad is as wide as the cut plus its enclosure on both sides (0.33 to 0.38 um), so a wire of
+# 0.3 um at 0.6 um would keep only 0.26 um from a pad on the next track: the pitch is 0.7.
+set wire {}
+dict set wire horizontal metal3 ;# trunks and port stubs
+dict set wire vertical metal4   ;# branches and risers, and the subcircuit's pins
+dict set wire width 0.3         ;# signal wire width, um (met3.1, met4.1)
+dict set wire space 0.3         ;# least space between wires, um (met3.2, met4.2)
+dict set wire pitch 0.7         ;# track pitch on both layers, um
+dict set wire rail_w 0.6        ;# vdd and vss wires, um: twice the least width
+dict set wire wide_space 0.4    ;# metal3 beside metal3 wider than 3 um, um (met3.3d)
+dict set wire via2 via2         ;# metal2 to metal3
+dict set wire via2_size 0.28    ;# via2 area as Magic draws it, um (via2.1a + 2 x via2.4)
+dict set wire via2_below 0.045  ;# metal2 beyond the via2 area in one direction, um (via2.4a)
+dict set wire via2_above 0.025  ;# metal3 beyond the via2 area on every side, um (met3.4)
+dict set wire via3 via3         ;# metal3 to metal4
+dict set wire via3_size 0.32    ;# via3 area as Magic draws it, um (via3.1 + 2 x via3.4)
+dict set wire via3_below 0.03   ;# metal3 beyond the via3 area in one direction, um (via3.5)
+dict set wire via3_above 0.005  ;# metal4 beyond the via3 area on every side, um (met4.3)
+dict set wire min_area 0.24     ;# least area of a metal3 or metal4 shape, um2 (met3.6, met4.4a)
 
 # Metal layers (Magic types), bottom up: a pin of the LEF that ft::write writes lies on one of them.
 set metals {metal1 metal2 metal3 metal4 metal5}

@@ -20,7 +20,7 @@ namespace eval ft {
             tech word scalegrid {wholes 2} grid length abut_grid length
             devices records mos records route record taps records
             units {optional records} resistors {optional records} segments {optional records}
-            place {optional record} metals {optional words}
+            place {optional record} metals {optional words} wire {optional record}
         }
         devices {magic word model word stem word tap word}
         mos {
@@ -44,7 +44,7 @@ namespace eval ft {
             model word pitch length plate length
             plate_layer word contact_layer word tie_layer word bottom word top word
             strip_y length strip_w length strip_inset length
-            bus_w length join_w length space length edge length
+            bus_w length join_w length space length edge length keepout {optional length}
         }
         resistors {model word stem word}
         segments {
@@ -52,6 +52,11 @@ namespace eval ft {
             p_head span m_head span head_x span head_cuts {wholes 2}
         }
         place {grid length spacing length gap length channel length}
+        wire {
+            horizontal word vertical word width length space length pitch length rail_w length
+            wide_space length via2 word via2_size length via2_below length via2_above length
+            via3 word via3_size length via3_below length via3_above length min_area length
+        }
     }
 }
 
@@ -128,6 +133,11 @@ proc ft::CheckKit {kit} {
     # A kit without devices draws nothing yet: its route may lack keys, but those it has are checked.
     set whole [expr {[dict size [dict get $kit devices]] > 0}]
     CheckRecord $file route [dict get $kit route] [dict get $schema route] $whole
+
+    # A kit without wiring leaves its wire record out; one that has it gives every key.
+    if {[dict size [dict get $kit wire]]} {
+        CheckRecord $file wire [dict get $kit wire] [dict get $schema wire]
+    }
 
     # A kit without placement leaves its place record out; one that has it gives every key.
     set place [dict get $kit place]
