@@ -743,6 +743,138 @@ were. The edit cell found is given back.
 | a kit without a place record | names its kit.tcl |
 | an unknown option, a missing or repeated option or value | names the option |
 
+## Wiring
+
+    ft::Wire TOP NETS PORTS ?-rails NETS? ?-fixed?
+
+ft::Wire wires a cell placed by ft::place. ft::route calls it once the primitives are bound to
+the netlist's devices. NETS is a dict from each net to its terminals, each a block (the placed
+instance, named after its primitive) and one of the block's ports (a name of its ft_ports).
+PORTS are the subcircuit's ports in order (vdd vss inp inn out ibias), each a net of NETS.
+ft::Wire returns a dict from each net to its drawn length (um) and its count of routing layers,
+stores it as the property ft_wire of TOP, and prints one line a net and one line for each
+matched pair with the two lengths.
+
+| option | default | allowed | meaning |
+|---|---|---|---|
+| -rails | the ports named vdd and vss | nets of NETS | nets drawn at the rail width |
+| -fixed | off | flag | keep the floorplan, so that a channel too small for its tracks is an error |
+
+### Layers and tracks
+
+Trunks run horizontally on metal3 in the channels, and branches vertically on metal4 over the
+blocks. Channel r lies below row r and channel r + 1 above it, so one row has a channel on each
+side. Each terminal is wired the same way:
+
+1. The port's end is lifted by a via2 from metal2 to metal3. A port on metal1 (a pair's b) is
+   lifted from the metal2 bridge that the tiler lays over it.
+2. A metal3 stub at the port's height runs over the block to the branch's track, where a via3
+   takes it to metal4.
+3. The metal4 branch runs up or down to the net's trunk in the channel above or below the row,
+   crossing the ring above its metal1.
+
+The branch tracks lie on a grid of the track pitch over the block that holds the port. A branch
+keeps the space from every branch of its own block whose height it shares, and from every branch
+that ends in the same channel. The trunks of each channel get their tracks by left edge. A net
+whose terminals reach no common channel, and every port net, has a metal4 riser beside the
+blocks on the side nearer its terminals, which joins its trunks. The risers of the ports run down
+to the bottom edge of the cell and end in the pins.
+
+Every terminal takes the end of its port nearer the net's other terminals in its channel (or its
+riser). The two ports of a matched pair (a pair's da and db, ga and gb, and a mirror's drains of
+equal fingers) are labelled at the same two edges, so both take the same end and their branches
+lie on neighbouring tracks.
+
+The track pitch is 0.7 um on both layers, not the 0.6 um of the routing grid. A via pad is the
+cut plus its enclosure on both sides (0.33 um for via2 in metal3, 0.38 um for via3 in metal3), so
+a pad on one track of 0.6 um would keep only 0.26 um from a wire of 0.3 um on the next track.
+Row moves are still made in steps of the routing grid, so every block stays on it.
+
+### The kit's wire record
+
+| key | sky130A | meaning |
+|---|---|---|
+| horizontal, vertical | metal3, metal4 | the trunk and the branch layer |
+| width, space | 0.3, 0.3 | signal wire width and least space, um (met3.1, met3.2, met4.1, met4.2) |
+| pitch | 0.7 | track pitch on both layers, um |
+| rail_w | 0.6 | width of vdd and vss, um, at least twice width |
+| wide_space | 0.4 | metal3 beside metal3 wider than 3 um, um (met3.3d) |
+| via2, via2_size, via2_below, via2_above | via2, 0.28, 0.045, 0.025 | via2 area and the metal2 and metal3 beyond it, um |
+| via3, via3_size, via3_below, via3_above | via3, 0.32, 0.03, 0.005 | via3 area and the metal3 and metal4 beyond it, um |
+| min_area | 0.24 | least area of a metal3 or metal4 shape, um2 (met3.6, met4.4a) |
+
+The units record gives each MIM unit its keepout (0.66 um for cap_mim_m3_1). capm.11 asks 1.34 um
+from the plate to unrelated metal3, and the plate lies 0.68 um inside the unit's box. The wire
+record and the keepout are optional in the schema, so a kit without them loads (ihp-sg13g2 today),
+and ft::Wire there says that the kit has no wire record. A rail narrower than twice the width,
+or a pitch that leaves less than the space between the pads of two tracks, is an error naming
+kit.tcl.
+
+### The MIM array and the rails
+
+Nothing but the array's own nets crosses a MIM array. Its top (metal4, at the upper corners)
+rises straight into the channel above it, and its bottom (metal3, at the lower corners) takes a
+via3 at the port and drops into the channel below. No stub or branch of another net is drawn over
+its box. The first track of a channel keeps the keepout (the larger of the unit's keepout and
+wide_space) from a row that holds a MIM array, and the wire space from any other row. The risers
+keep the largest of these from every block.
+
+vdd and vss (or the nets of -rails) are drawn at rail_w (0.6 um) on their trunks, branches and
+risers. A rail takes two tracks. The stub from a port to its branch keeps the signal width,
+because two supply ports (a pfet mirror's s and b) can lie 0.8 um apart. Every ring and tap strip
+is tied to its primitive's b port in metal by the tiler, so the wire to b ties it to its supply.
+
+### Rows moved apart
+
+When a channel between two rows needs more tracks than it holds, ft::Wire moves that row and
+every row above it up by whole steps of the routing grid, never down, and records the new boxes
+in ft_blocks and the new outline (wiring included) in FIXED_BBOX. The channels below the bottom
+row and above the top row grow outwards. With -fixed the floorplan is kept and the first net
+that finds no track is an error:
+
+    ft::route: net n1 cannot be routed in channel 1 (between rows 0 and 1): the channel holds 8
+    tracks of 0.7 um and its nets need 9; leave out -fixed to move the rows apart
+
+### Pins
+
+Each port of PORTS gets a pin on metal4 at the bottom edge of the wired cell, at the foot of its
+riser, labelled with the port's name and numbered in the order of PORTS. ft::write's LEF takes
+its pins from these labels.
+
+### Results
+
+The user's four blocks in one row, with the front end of tests/tcl/wire.test (the pair's drains
+to the mirror's drains, cc and rz in series to the output), wire in 30 ms. Magic's full rule deck
+finds no error, and the netlist that ft::write extracts joins every net's terminals in one node
+of its own (commit 41014c4, magic 8.3.629, 2026-12-22). The same holds for the blocks in three
+rows with ld mirrored, and for two rows whose channel had to move apart.
+
+| test | checks |
+|---|---|
+| wire.row.drc, wire.rows.drc, wire.rows.apart | Magic's full DRC over the wired cell finds nothing |
+| wire.row.nets, wire.rows.drc, wire.rows.apart | every net's terminals are one extracted node, no node holds two nets, each port is its net's node |
+| wire.rails.width | vdd and vss are 0.6 um wide under their pins, the signals 0.3 um |
+| wire.pins.edge | a metal4 pin per port at the bottom edge, numbered in the order of PORTS |
+| wire.mim.clear | no metal3, metal4, via2 or via3 of the top cell over the array's box away from its corners |
+| wire.bad.fixed | the error names the net and the channel, and the cell keeps its floorplan and has no wiring |
+
+### Bad input
+
+Every error below is raised before the top cell is changed.
+
+| input | error |
+|---|---|
+| a cell not in memory, or not placed by ft::place | names the cell |
+| a cell wired already | says so |
+| NETS that is not a dict | says so |
+| a terminal of no placed block, or a port the block lacks | names the net, the terminal and what exists |
+| a terminal on two nets | names both nets |
+| a port of PORTS that is no net of NETS | names it |
+| a port of a MIM array on a layer other than the routing layers | names it |
+| no free branch track over a block | names the net, the channel and the block |
+| with -fixed, a channel too small | names the net and the channel |
+| a kit without a wire record, a rail too narrow, a pitch too small | names the kit's kit.tcl |
+
 ## ft::check CELL ?-tol um? ?-strict?
 
     ft::check pair_abba
