@@ -367,3 +367,38 @@ test wire.bad.rail {a rail narrower than twice the wire width is an error naming
 test wire.bad.pitch {a pitch that leaves less than the space between two tracks' via pads is an error} -body {
     ft::WireRules [dict replace $ft::kit wire [dict replace [dict get $ft::kit wire] pitch 0.6]]
 } -returnCodes error -match glob -result {ft::route: *kit.tcl: wire pitch 0.6 um leaves less than 0.3 um between the via pads of two tracks}
+
+# THE AMPLIFIER
+
+test wire.amp {amp_fc2 built from sizes_sky130.json and placed as designs/amp_fc2/layout.tcl places it, wired with the nets of its schematic: Magic's full DRC clean, every net one extracted node} -setup {
+    home wire_home
+    source [file join $ft::root tests cases amp_fc2_nets.tcl]
+    package require json
+    set h [open [file join $ft::root designs amp_fc2 sizing sizes_sky130.json]]
+    set sizes [json::json2dict [read $h]]
+    close $h
+    set built {}
+    foreach group {primitives arrays} {
+        dict for {name entry} [dict get $sizes $group] {
+            set call [dict get $entry call]
+            ft::[lindex $call 0] $name {*}[lrange $call 1 end]
+            lappend built $name
+            if {$group eq "primitives"} {
+                set dev [dict get [lrange $call 1 end] -dev]
+                ft::guardring $name -tap [dict get $ft::kit devices $dev tap]
+                lappend built ${name}_ring
+            }
+        }
+    }
+    ft::place [dict keys [dict merge [dict get $sizes primitives] [dict get $sizes arrays]]] -cell amp_wired -rows {
+        {cbn_replica cbn_level nb cbp_diode drv rz}
+        {ncas_b sink ncas_a}
+        {ld_out cbn_follower pcas_b inp pcas_a cc ld}
+        {fold}
+    } -mirror {pcas_b ncas_b}
+} -body {
+    ft::Wire amp_wired $amp_nets $amp_ports
+    list [drcfull amp_wired] [connectivity amp_wired $amp_nets $amp_ports]
+} -cleanup {
+    drop amp_wired {*}$built
+} -match glob -output {*matched inp da db: fa * um, fb * um*} -result {{} {}}
