@@ -849,6 +849,14 @@ finds no error, and the netlist that ft::write extracts joins every net's termin
 of its own (commit 41014c4, magic 8.3.629, 2026-12-22). The same holds for the blocks in three
 rows with ld mirrored, and for two rows whose channel had to move apart.
 
+The amplifier, built from sizes_sky130.json and placed in the four rows of
+designs/amp_fc2/layout.tcl, wires its 20 nets (with the nets of tests/cases/amp_fc2_nets.tcl) in
+0.23 s, without moving a row. Magic's full rule deck finds no error (7.6 s), and every net of the
+schematic is one extracted node of its own (commit 8e1252a, magic 8.3.629, 2026-12-22). Netgen's
+LVS against the schematic netlist does not match yet. It counts the shorted dummies of the layout
+as devices (53 device classes against 28), and we have not run it through signoff, which
+configures that.
+
 | test | checks |
 |---|---|
 | wire.row.drc, wire.rows.drc, wire.rows.apart | Magic's full DRC over the wired cell finds nothing |
@@ -857,6 +865,7 @@ rows with ld mirrored, and for two rows whose channel had to move apart.
 | wire.pins.edge | a metal4 pin per port at the bottom edge, numbered in the order of PORTS |
 | wire.mim.clear | no metal3, metal4, via2 or via3 of the top cell over the array's box away from its corners |
 | wire.bad.fixed | the error names the net and the channel, and the cell keeps its floorplan and has no wiring |
+| wire.amp | the amplifier: Magic's full DRC finds nothing, and its nets extract as the schematic's |
 
 ### Bad input
 
