@@ -853,9 +853,10 @@ The amplifier, built from sizes_sky130.json and placed in the four rows of
 designs/amp_fc2/layout.tcl, wires its 20 nets (with the nets of tests/cases/amp_fc2_nets.tcl) in
 0.23 s, without moving a row. Magic's full rule deck finds no error (7.6 s), and every net of the
 schematic is one extracted node of its own (commit 8e1252a, magic 8.3.629, 2026-12-22). Netgen's
-LVS against the schematic netlist does not match yet. It counts the shorted dummies of the layout
-as devices (53 device classes against 28), and we have not run it through signoff, which
-configures that.
+LVS against the schematic netlist (sky130A_setup.tcl, run alone, not through signoff) does not
+match yet. The layout holds 184 pfet and 230 nfet fingers against the schematic's 160 and 190,
+53 devices against 28 once parallel fingers are combined, and the top cell fails pin matching. We
+take the extra fingers for the dummies, but have not traced them.
 
 | test | checks |
 |---|---|
