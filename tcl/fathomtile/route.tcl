@@ -91,11 +91,11 @@ proc ft::RouteBinding {kit top file} {
     Bind $kit $top $primitives $subckt
 }
 
-# The wiring, which is not built yet: a binding without a difference stops here.
+# The wiring of a binding without a difference: every net of the subcircuit between the
+# terminals that the binding puts on it, and a pin for each of its ports (wire.tcl).
 proc ft::RouteWire {kit top binding} {
-    error "the placement $top binds to subcircuit [dict get $binding subckt] of [dict get $binding file]\
-           ([join [dict keys [dict get $binding primitives]] {, }] bound), but the wiring is not built\
-           yet; nothing is routed"
+    set ports [lmap port [dict get $binding ports] {string tolower $port}]
+    Wire $top [dict get $binding nets] $ports
 }
 
 # PLACEMENT

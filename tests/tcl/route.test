@@ -663,10 +663,10 @@ test route.bad.placements {two placements in memory without -cell are an error n
     ft::place {inp ld cc rz} -cell rb_second
 } -body {
     list [failure { ft::route -netlist [file join $cases route_user.spice] }] \
-        [string match "*placement rb_second binds*" [failure { ft::route -cell rb_second -netlist [file join $cases route_user.spice] }]]
+        [ft::route -cell rb_second -netlist [file join $cases route_user.spice]]
 } -cleanup {
     drop4 rb_first rb_second
-} -result {{ft::route: 2 placements are in memory (rb_first, rb_second); name the one to route with -cell NAME} 1}
+} -result {{ft::route: 2 placements are in memory (rb_first, rb_second); name the one to route with -cell NAME} rb_second}
 
 test route.bad.record {a placed primitive whose kit entry is gone, or that lacks a property that binding reads, is named} -setup {
     home route_home
@@ -688,15 +688,18 @@ test route.bad.record {a placed primitive whose kit entry is gone, or that lacks
     drop4 rb_record
 } -match glob -result {{ft::route: primitive cc names unit cap_mim_m3_1, which kit sky130A does not have} {ft::route: primitive rz: kit sky130A gives no length for segments res_xhigh_po_w1 in *kit.tcl} {ft::route: primitive rz (resarray) has no property ft_join}}
 
-test route.wire.stop {after a binding without a difference, ft::route stops where the wiring will be, naming the bound primitives, and routes nothing} -setup {
+test route.wire.done {after a binding without a difference, ft::route wires every net of the subcircuit into the placement and returns it} -setup {
     home route_home
     ft::place [user4] -cell rb_wire
-    set before [cells]
 } -body {
-    list [failure { ft::route -netlist [file join $cases route_user.spice] }] [expr {[cells] eq $before}]
+    set top [ft::route -netlist [file join $cases route_user.spice]]
+    load rb_wire
+    set wired [lsort [dict keys [property ft_wire]]]
+    load route_home
+    list $top $wired
 } -cleanup {
     drop4 rb_wire
-} -match glob -result {{ft::route: the placement rb_wire binds to subcircuit amp_fc2 of *route_user.spice (inp, ld, cc, rz bound), but the wiring is not built yet; nothing is routed} 1}
+} -result {rb_wire {inn inp nz out out1 tail vdd vss x}}
 
 test route.help {ft::help lists ft::route and ft::config} -body {
     set text [ft::help]
@@ -762,7 +765,7 @@ proc run_user {dir} {
     cd $dir
     catch {exec magic -dnull -noconsole $script </dev/null 2>@1} output
     cd $here
-    return [lmap line [split $output \n] {expr {[regexp {^(stop|error|whole|file|ft::check) } $line] || $line eq "whole" ? $line : [continue]}}]
+    return [lmap line [split $output \n] {expr {[regexp {^(stop|error|whole|file|ft::check|ft::route:) } $line] || $line eq "whole" ? $line : [continue]}}]
 }
 
 test route.user.lines {the README's block holds the user's nine lines, ft::route without -netlist among them} -body {
@@ -781,15 +784,16 @@ test route.user.whole {the user's nine lines with the project's netlist in their
     file delete -force $dir
 } -result {1 1 {1 1 1}}
 
-test route.user.bound {the user's nine lines with the project's netlist in their folder bind at ft::route, which stops where the wiring will be} -setup {
-    set dir [scratch user_bound]
+test route.user.routed {the user's nine lines with the project's netlist in their folder bind and wire at ft::route, which prints each net's length and layer count} -setup {
+    set dir [scratch user_routed]
     copied route_user.spice [file join $dir amp_fc2.spice]
 } -body {
     set out [run_user $dir]
-    list [lindex $out 0] [lindex $out 1]
+    set nets [lmap line $out {expr {[regexp {^ft::route: net (\S+): [0-9.]+ um on [0-9]+ layers$} $line -> net] ? $net : [continue]}}]
+    list [expr {"whole" in $out}] [lsort $nets]
 } -cleanup {
     file delete -force $dir
-} -result {{stop ft::place {inp ld cc rz}; ft::route; ft::check amp_fc2} {error ft::route: the placement ft_placed binds to subcircuit amp_fc2 of ./amp_fc2.spice (inp, ld, cc, rz bound), but the wiring is not built yet; nothing is routed}}
+} -result {1 {inn inp nz out out1 tail vdd vss x}}
 
 test route.user.amp {the user's nine lines against the amplifier's own netlist (in build/sky130A/netlist) fail at ft::route, naming inp, ld, cc and rz with both sides} -setup {
     set dir [scratch user_amp]
