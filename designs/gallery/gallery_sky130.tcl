@@ -17,12 +17,16 @@ if {[catch {
     # The user's lines, verbatim:
     ft::caparray cc -unit cap_mim_m3_1 -n 4 -centroid
     ft::resarray rz -dev res_xhigh_po -w 1 -segments 6
+    # The user's lines end in a block placed and routed against a netlist of the project's own
+    # (the pair loaded by the mirror, Rz and Cc in series to the output), named user_example.
+    set root [file normalize [file join [file dirname [info script]] .. ..]]
+    ft::place {inp ld cc rz} -cell user_example
+    ft::route -cell user_example -netlist [file join $root designs gallery user_example.spice]
     # The amplifier's primitives, each built alone from its call in sizes_sky130.json (never
     # retyped) and named amp_<primitive>, in the ring of its device's tap. Its Cc and Rz keep
     # their gallery names cc_amp and rz_amp: Magic refuses to rename a cell to the name that a
     # renamed cell had, so cc and rz cannot be built a second time here.
     package require json
-    set root [file normalize [file join [file dirname [info script]] .. ..]]
     set h [open [file join $root designs amp_fc2 sizing sizes_sky130.json]]
     set sizes [json::json2dict [read $h]]
     close $h
@@ -53,7 +57,7 @@ if {[catch {
         lappend seen $cell
     }
     set saved {}
-    foreach gallery [list pair_abba mirror_112 mirror_tail cc4 rz6 cc_amp rz_amp {*}$amp_cells] {
+    foreach gallery [list pair_abba mirror_112 mirror_tail cc4 rz6 cc_amp rz_amp {*}$amp_cells user_example] {
         if {[cellname list exists $gallery] eq "0"} { error "no cell $gallery was built" }
         foreach c [tree $gallery] {
             if {$c in $saved || [file dirname [cellname list filepath $c]] eq $leafdir} continue

@@ -115,6 +115,12 @@ proc ft::CheckCell {kit cell tol} {
     set before {}
     try {
         # what was read
+        # Magic reads a child's file only when the child is needed, and a child that is not
+        # read yet lists no children of its own, so the whole hierarchy is expanded first.
+        load $cell
+        select top cell
+        expand
+        select clear
         set cells [CheckTree $cell]
         foreach c $cells {
             CheckSource $kit $c

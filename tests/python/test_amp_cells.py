@@ -80,3 +80,14 @@ def test_garbled_sizes_fails(tmp_path):
     path.write_text('{"primitives": ')
     with pytest.raises(json.JSONDecodeError):
         amp_cells.netlists(str(path))
+
+
+def test_user_example_is_the_route_cases_netlist():
+    # The gallery's routed example and the route suite's netlist are the same circuit; only
+    # the subcircuit's name and the opening comment differ.
+    def body(path, name):
+        lines = [l for l in open(path).read().splitlines() if not l.startswith("*")]
+        return [l.replace(f".subckt {name} ", ".subckt X ") for l in lines]
+    gallery = os.path.join(ROOT, "designs", "gallery", "user_example.spice")
+    case = os.path.join(ROOT, "tests", "cases", "route_user.spice")
+    assert body(gallery, "user_example") == body(case, "amp_fc2")
