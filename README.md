@@ -9,15 +9,16 @@ What is built now, on sky130A:
   `ft::resarray`, which check the kit record and every leaf before they draw and read their
   options strictly, and `ft::check`, which reads a finished layout back (centroids, dummies,
   ring closure, ring and strip ties; `make check-layout KIT=sky130A CELL=pair_abba`),
-  `ft::place`, which places primitives in rows on the routing grid, the first step of
-  `ft::route`, which binds a placement to its schematic netlist, and `ft::write`, which
+  `ft::place`, which places primitives in rows on the routing grid, `ft::route`, which binds a
+  placement to its schematic netlist and wires it on metal3 and metal4, and `ft::write`, which
   writes a cell's .mag tree, GDS, LEF and extracted netlist (doc/tiler.md);
 - hand-drawn leaves for nfet_g5v0d10v5 (W 6 um, L 0.5, 1, 2 and 4 um), pfet_g5v0d10v5 (W 1 um,
   L 2 um, and W 6 um, L 1 and 4 um),
   the psub and n-well strips and rings, a cap_mim_m3_1 unit and a res_xhigh_po segment;
 - the gallery cells `pair_abba`, `mirror_112`, `mirror_tail`, `cc4`, `rz6`, `cc_amp` and
   `rz_amp`, and every primitive of the amplifier built alone from its sizes (`amp_inp`,
-  `amp_nb`, `amp_fold` and twelve more), signed off (DRC, LVS, extraction, the pair's layout
+  `amp_nb`, `amp_fold` and twelve more), and `user_example`, the user's nine lines placed and
+  routed against their own netlist, signed off (DRC, LVS, extraction, the pair's layout
   offset, the mirrors' ratio errors and the arrays' values);
 - amp_fc2's gm/ID sizing study (`designs/amp_fc2/sizing`, `doc/study_sizing.md`), which writes
   the ft:: call of every device, snapped to counts that tile;
@@ -66,9 +67,8 @@ the project builds, and it is not part of this repository. Only a run whose last
 
 The package finds `kits/` beside itself. The tiler's manual is `doc/tiler.md`. `ft::route` binds
 the placement to the subcircuit of its schematic netlist that it finds on `ft::config
-netlist_path` (the current folder and `build/<kit>/netlist`), but its wiring is not built yet, so
-today these lines stop there with an error that says so. `tests/cases/route_user.spice` is a
-netlist of these lines.
+netlist_path` (the current folder and `build/<kit>/netlist`), then wires it. With
+`tests/cases/route_user.spice` in the current folder these lines run to the end on sky130A.
 
 ## Saving and writing a layout
 
