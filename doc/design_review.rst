@@ -324,9 +324,8 @@ first-day failure, and low for style or speed.
      - A device's base name is its name without the SPICE letter and the bus index, compared
        without case, and the longest placed name that equals it or is followed by ``_`` wins.
        Every differing primitive is named (5).
-     - Not built yet (``unbuilt/tiler:route``). The work item of ``ft::route`` brings a
-       tcltest that binds every primitive of sizes_sky130.json against the amplifier's
-       netlist, ld and ld_out both present, and expects every device bound.
+     - route.bind.amp (every primitive of sizes_sky130.json, placed, binds to the amplifier's
+       netlist, ld and ld_out apart) and the route.bind cases of each rule's boundary.
    * - R2. Every mirror port sits on the left edge (sink 2:2 has sa and sb both at x 0, fold's
        d2 and d3 both leave left, the pair's db is on the right), and no block can be
        mirrored, so fa/fb and sa/sb cannot come within 5% in length without a meander a
@@ -335,17 +334,19 @@ first-day failure, and low for style or speed.
      - Ports are labelled at both ends of their straps and the router takes the end facing
        the partner. ``ft::place -mirror`` flips a block. Matched nets are judged by their
        extracted R and C against limits from the offset and PM budgets (5).
-     - Not built yet (``unbuilt/tiler:place`` and ``unbuilt/tiler:route``). The work item of
-       ``ft::place`` labels both ends and tests ``-mirror``. The amplifier's layout item gives
-       each matched pair's R and C difference against its limit in doc/layout_amp_fc2.md.
+     - mirror.ports and layout.ports.turn (every port labelled at both ends of its strap),
+       place.mirror.flip and place.mirror.halves (``-mirror``). The comparison of the matched
+       nets' extracted R and C with limits from the budgets is not built yet (the amplifier's
+       routed layout).
    * - R3. ``-w 6 -ratio 1 -dummies 1`` gives the columns s s d1 s. The right dummy's gate is on
        d1 and its far side on s, a second diode beside the bias diode, which halves every
        mirrored current. LVS, ``dummies`` and ``ports`` fail.
      - high
      - At an end whose last column is a drain, the dummies are strapped to the drain (4).
-     - Not built yet. The work item of the amplifier's remaining leaves builds ``-ratio 1``,
-       ``-ratio 3`` and ``-ratio 5`` with one and two dummies and compares the extracted
-       devices with the call.
+     - tile.single.* (the columns of odd and even counts), mirror.single.r1_d1 to r5_d2
+       (``-ratio 1``, 3 and 5 with one and two dummies: the extracted device against the
+       call, every dummy shorted), mirror.single.check.* (ft::check passes each) and
+       mirror.drc.single_odd.
    * - R4. The budget aimed at 30 minutes on 8 cores. "rc" made pair_abba's run 6.7 times
        slower (0.33 s to 0.61 s wall, 469 R). At that rate both amplifiers take about 910 s
        on 8 cores and more than 60 minutes on 2.
@@ -362,8 +363,8 @@ first-day failure, and low for style or speed.
      - medium
      - kit.tcl gives the unit's keep-outs and the wide-metal spacings. The router blocks the
        grown array box and connects the array's ports on their own layers (5).
-     - Not built yet (``unbuilt/tiler:route``). The routed example of the user's nine lines
-       in gallery_sky130 (cc4 beside the routing) is held to signoff's DRC.
+     - wire.mim.clear and wire.mim.keepout; user_example in gallery_sky130 (the nine lines
+       routed, cc4 beside the routing) is clean in signoff's DRC and LVS.
    * - R6. The planned Rz correction used the model card's tc1 (0.78 at 125 C), but the kit's
        own library already applies a smaller coefficient (978.8, 891.1 and 781.5 ohm at -40,
        27 and 125 C, a factor of 0.877), while signoff's combined models apply none (889.0,
@@ -379,5 +380,5 @@ first-day failure, and low for style or speed.
        (4 against 47 units) and rz (6 in series against 2 in parallel) differ too.
      - low
      - The error names every differing primitive (5).
-     - Not built yet (``unbuilt/tiler:route``). The work item of ``ft::route`` runs the nine
-       lines against the amplifier's netlist and expects an error naming inp, ld, cc and rz.
+     - route.user.amp (the nine lines against the amplifier's netlist fail at ft::route,
+       naming inp, ld, cc and rz with both sides).
