@@ -35,9 +35,9 @@ first-day failure, and low for style or speed.
        names cover the placed primitives (or ``-netlist``). ``ft::check`` names the top cell,
        writes the .mag tree to an emptied ``build/<kit>/check/CELL/``, and reloads and
        extracts it there (5).
-     - Not built yet. A tcltest runs the nine lines on each kit once ``ft::place``,
-       ``ft::route``, ``ft::check`` and ``ft::write`` exist (rows ``unbuilt/tiler:place``,
-       ``route``, ``check`` and ``write``).
+     - route.user.whole runs the nine lines verbatim in a fresh magic on sky130A with their
+       own netlist: ft::check passes and ft::write leaves the GDS, LEF and netlist. The same
+       run on ihp-sg13g2 waits on that kit's leaves (``unbuilt/kit:sg13g2``).
    * - O2, L1. A Tcl error does not make ``magic -dnull`` exit non-zero, so a failed check, a
        failed tcltest and the pair_aabb and ring_open fault commands all exit 0.
      - high
